@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile : every view of every lustick cell
+# ==============================================================================
+
+PYTHON       ?= .venv/bin/python
+HDL21_PYTHON ?= .venv-hdl21/bin/python
+PDK_ROOT     ?= /opt/pdk
+export PDK_ROOT
+export LUSTICK_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
+
+CELLS   := lustick_tap lustick_dycml_buf_1
+SOURCES := $(wildcard lustick/*.py)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/lustick_site.lef
+
+.PHONY: all netlist gds lef views rules check-rules test unit signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: gds lef views
+
+# ------------------------------------------------------------------------------
+# schematic, from the Hdl21 source
+# ------------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/$$*/$$*.py lustick/netlist.py
+	$(PYTHON) -m lustick.netlist $< -o $@
+
+# ------------------------------------------------------------------------------
+# layout and abstract, from the stick diagram
+# ------------------------------------------------------------------------------
+gds: $(GDS)
+lef: $(LEFS)
+
+build/gds/%.gds build/lef/%.lef build/gaps/%.txt &: cells/$$*/$$*.stk build/netlist/%.spice rules/sg13g2.json $(SOURCES)
+	@mkdir -p build/gds build/lef build/gaps
+	$(PYTHON) -m lustick.compile $< build/netlist/$*.spice --rules rules/sg13g2.json \
+	    --gds build/gds/$*.gds --lef build/lef/$*.lef --gaps build/gaps/$*.txt
+
+build/lef/lustick_site.lef: lustick/lef.py
+	@mkdir -p build/lef
+	$(PYTHON) -m lustick.lef site -o $@
+
+# committed copies, held to the fresh build by signoff's rebuilt check
+views: $(LEFS)
+	@mkdir -p lef
+	cp $(LEFS) lef/
+
+# ------------------------------------------------------------------------------
+# rule table, from the kit's DRC deck
+# ------------------------------------------------------------------------------
+rules:
+	$(PYTHON) -m lustick.rules write -o rules/sg13g2.json
+
+check-rules:
+	$(PYTHON) -m lustick.rules check rules/sg13g2.json
+
+# ------------------------------------------------------------------------------
+# tests, then sign-off
+# ------------------------------------------------------------------------------
+test: unit signoff
+
+unit: gds lef
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds lef
+	signoff run signoff/lustick.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# ==============================================================================
+# tests/cases/netlist/lustick_case_undirected.py : port without a direction
+# ==============================================================================
+
+import hdl21 as h
+from ihp_hdl21.primitives import LV_NMOS
+
+
+@h.module
+class lustick_case_undirected:
+    A = h.Port()
+    Y = h.Output()
+    VDD, VSS = h.Inouts(2)
+
+    mn = LV_NMOS(w=0.70, l=0.13, ng=1)(d=Y, g=A, s=VSS, b=VSS)
