@@ -1,0 +1,116 @@
+================================
+Faults found in the lustick plan
+================================
+
+The lustick plan was read for faults before the cells were drawn, first in the design review of the plan and then
+in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
+each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
+needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
+of issue 4, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
+original and pex checks of the signoff run of issue 4.
+
+1. Findings of the design review
+================================
+
+The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to the lustick architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A DyCML output swings only to about 0.6 x VDD, so 50% delay thresholds and a rail-based logic check are never met.
+     - high
+     - Levels are stated (section 5.2). The DyCML library takes delay at 70% of VDD and slew from 90% to 50%, and the static cells go in a second library (section 8).
+     - Not built yet. ``lustick:logic``, ``lustick:liberty`` and ``lustick:arcs`` wait for characterisation in issue 5.
+   * - R2
+     - One spread over evaluation and precharge edges reads 67% on a cell with no data-dependent spread.
+     - high
+     - Separate fall and rise spread rows from CLK rise and CLK fall, each at most 10% (section 7).
+     - Not built yet. ``lustick:spec:buf_fall_spread`` and ``lustick:spec:buf_rise_spread``, then the same rows of later cells.
+   * - R3
+     - At 0.9 V the C1 node ends at 0.36 to 0.54 V, at or below the next stage's M1 threshold, so a chain clocked from it stalls.
+     - high
+     - A restoring completion stage drives ``CLKO`` rail to rail, and Liberty has a CLK to ``CLKO`` arc (section 5.1).
+     - Built in the buffer, where a skewed inverter pair on C1's node ``dc`` drives ``CLKO``. LVS of the signoff run of issue 4 matches 15 devices and 8 ports. Not simulated yet: ``lustick:spec:buf_clko``, ``lustick:spec:stbuf_chain``, ``lustick:arcs``.
+   * - R4
+     - A CPL network fed by a reduced-swing output has almost no gate drive at slow_0p90V_125C, while benches with rail inputs pass.
+     - high
+     - CPL inputs are full swing from a primary input, a static cell or the self-timed buffer. ``lustick/erc.py`` checks block nets and each cell has a cascade row (sections 5.2 and 5.4).
+     - Not built yet. ``brief:cell:lustick_hdycml_xor2_tg_1``, ``lustick:spec:xor2_tg_cascade`` and ``lustick:routed``.
+   * - R5
+     - A cut made in the XOR3's Hdl21 source cuts schematic and layout alike, so LVS still matches.
+     - high
+     - The patch drops, in the stick compiler alone, the contact from the CPL output to its PDN gate in ``lustick_hdycml_xor3s_tg_1`` (section 10).
+     - Not built yet. ``brief:fault:xor3_cpl_cut``. The compiler already draws an unconnected net open and refuses a join.
+   * - R6
+     - Lowering a spacing that has slack, such as M1.b where the drawn gap is 0.26 um, leaves DRC clean.
+     - medium
+     - The fault lowers by one 5 nm step a space drawn at its minimum. Every finger has a contact on both sides, so Cnt.f (0.11 um) sets each finger gap and Gat.b never binds. The patch therefore lowers Cnt.f. ``python -m lustick.compile ... --gaps`` writes the rule that set each drawn gap.
+     - ``tests/test_compile.py`` checks from that record that Cnt.f sets a drawn gap in every cell with a multi-finger device. In the fault run of the signoff run of issue 4, ``spacing_step`` was caught by drc with 48 Cnt.f errors in ``lustick_dycml_buf_1``.
+   * - R7
+     - The tap's implants are the inverse of a logic cell's, Metal2 pins at offset 0 fall on cell sides, and an NMOS C1 is in depletion when evaluation starts.
+     - medium
+     - The tap keeps its actives and implants inside the outline, Metal2 pins and tracks sit at x = 0.24 + k x 0.48, and C1 is a PMOS gate capacitor on VDD (sections 3 and 5.1).
+     - The tap passes the abutment check of the signoff run of issue 4, and ``tests/test_compile.py`` compares every cell's bands with the buffer's. No cell has a Metal2 pin, so the pin grid is not built yet (``brief:pins:metal2``). C1 is ``sg13_lv_pmos``, 4.2 um by 1 um in 6 fingers, with source, drain and bulk on VDD, and LVS matches it. Its swing is not simulated yet (``lustick:spec:buf_swing``).
+   * - B1
+     - An NMOS pass device leaves the PDN gate a threshold below VDD, so the PDN conducts in subthreshold and the output hardly falls.
+     - high
+     - The ``_n`` cells are built as asked with the loss stated as ``cpl_high_frac``, and a restored variant follows as a further cell (section 5.3).
+     - Not built yet. The ``_n`` swing rows, such as ``lustick:spec:xor2_n_swing``, stay pending until three sizing attempts are recorded as ``out_of_reach``.
+   * - B2
+     - The fall over rise delay of one stack moves from 0.91 to 2.18 over the corners, beyond what one 10% spread allows.
+     - high
+     - As R2. The ratio of the two edges no longer enters a row.
+     - Not built yet. The rows of R2.
+   * - B3
+     - CLK couples through M5 and M6 and lifts both outputs, so the drop from VDD reads negative on a working cell.
+     - medium
+     - The drop is taken from the higher of VDD and the level just after the CLK edge (section 7).
+     - Not built yet. ``lustick:spec:buf_high``.
+   * - B4
+     - 22 row cells give 990 side pairs, and an ordinary signoff run lays 500 junctions.
+     - medium
+     - Every row cell has the same edge band of 0.11 um, half the Via1 space V1.b, holding only the Metal1 rails, NWell and pSD. A test compares each cell's bands with the reference (section 3).
+     - The signoff run of issue 4 laid 10 side-by-side junctions in 5 rows without a violation. Two row cells have only 4 sides, so the 990-pair argument is not reached yet. The band test in ``tests/test_compile.py`` stands for the later cells.
+
+2. Cases of issue 3
+===================
+
+Issue 3 gave four cases found by reading the plan, and each of them held for the plan. They are to be simulated in
+issue 5, which builds the buffer's benches, except case 3, which needs a CPL cell. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Benches with rail inputs hide the real low input of 0.6 x VDD, at which the PDN device that should be off conducts.
+     - high
+     - Every bench drives PDN inputs low to 0.40 x VDD with the high side at VDD - 0.10 V, and CPL inputs rail to rail (section 7).
+     - Not simulated yet (``brief:issue3:case1``). ``lustick:spec:buf_swing``, ``lustick:spec:buf_high`` and ``lustick:spec:buf_discharge``.
+   * - 2
+     - Logic gates have no completion output, so the self-timed buffer after them spends C1's charge before the data arrives.
+     - high
+     - Every gate senses its own C1 and drives ``CLKO`` rail to rail (section 5.1).
+     - Handled in the buffer's circuit, as for R3. Not simulated yet (``brief:issue3:case2``): ``lustick:spec:buf_clko``, ``lustick:spec:buf_cascade`` and ``lustick:spec:stbuf_chain``.
+   * - 3
+     - The completion clock rises with the data and clocks the next cell while its CPL network is still settling.
+     - high
+     - ``CLKO`` is delayed past the receiving cell's CPL setup, every H-DyCML cell has a cascade row, and the block reports setup slack (sections 5.1, 5.4 and 9).
+     - Not built yet, because no CPL cell exists (``brief:issue3:case3``). ``brief:cell:lustick_hdycml_xor2_tg_1``, ``lustick:spec:xor2_tg_cascade`` with the other H-DyCML cascade rows, and ``lustick:routed``.
+   * - 4
+     - Swing falls with load, so a light bench load passes while Liberty offers loads at which the gate never reaches a valid level.
+     - high
+     - C1 is sized for the output's Liberty ``max_capacitance`` and the benches run at it (sections 5.1 and 7).
+     - The buffer's C1 is sized by hand for a load of about 8 fF. Not simulated yet (``brief:issue3:case4``): ``lustick:spec:buf_swing`` and ``lustick:liberty``.

@@ -1,0 +1,210 @@
+# ==============================================================================
+# tests/test_compile.py : template, edge bands and recorded gaps
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from lustick import layout, stick
+from lustick.compile import HEIGHT, SITE_WIDTH, Compiler, Shape, _union_area, compile_cell, template
+from lustick.netlist import read_spice
+from lustick.rules import Rules
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "stick"
+LIBRARY = ["lustick_tap", "lustick_dycml_buf_1"]
+PATCH = ROOT / "tests" / "faults" / "spacing_step.patch"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules.load(ROOT / "rules" / "sg13g2.json")
+
+
+@pytest.fixture(scope="module")
+def cells(rules, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    built = {}
+    for name in LIBRARY:
+        source = ROOT / "cells" / name / f"{name}.py"
+        netlist = folder / f"{name}.spice"
+        subprocess.run([sys.executable, "-m", "lustick.netlist", str(source), "-o", str(netlist)],
+                       cwd=ROOT, check=True)
+        built[name] = compile_cell(stick.read(source.with_suffix(".stk")), read_spice(netlist), rules)
+    for name, spice in (("inv", "inv"), ("nand", "nand_open")):
+        built[name] = compile_cell(stick.read(CASES / f"{name}.stk"), read_spice(CASES / f"{spice}.spice"), rules)
+    return built
+
+
+def region(cell, layer):
+    found = db.Region()
+    for rect in cell.rects:
+        if rect.layer == layer:
+            found.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    return found.merged()
+
+
+# ------------------------------------------------------------------------------
+# template
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", LIBRARY + ["inv", "nand"])
+def test_outline_and_rails(cells, rules, name):
+    cell = cells[name]
+    half = template(rules).rail_half
+    assert cell.height == HEIGHT == 3360
+    assert cell.width % SITE_WIDTH == 0
+    rails = {pin.net: pin.rect for pin in cell.pins if pin.net in ("VDD", "VSS")}
+    assert (rails["VSS"].y0, rails["VSS"].y1) == (-half, half)
+    assert (rails["VDD"].y0, rails["VDD"].y1) == (HEIGHT - half, HEIGHT + half)
+    assert all((r.x0, r.x1) == (0, cell.width) for r in rails.values())
+
+
+def test_well_and_implant_edges_are_fixed(cells, rules):
+    edge = template(rules).well_y
+    for name in ("lustick_dycml_buf_1", "inv", "nand"):
+        for layer in ("NWell", "pSD"):
+            assert region(cells[name], layer).bbox().bottom == edge, (name, layer)
+
+
+def test_clock_pin_on_its_track(cells):
+    cell = cells["lustick_dycml_buf_1"]
+    clock = [pin for pin in cell.pins if pin.net == "CLK"]
+    assert len(clock) == 1 and clock[0].use == "CLOCK" and clock[0].layer == "Metal1"
+    rect = clock[0].rect
+    assert (rect.y0 + rect.y1) // 2 == 4 * 420
+    assert 0 < rect.x0 and rect.x1 < cell.width
+
+
+def test_c1_is_a_pmos_gate_capacitor(tmp_path):
+    netlist = tmp_path / "buf.spice"
+    subprocess.run([sys.executable, "-m", "lustick.netlist",
+                    str(ROOT / "cells/lustick_dycml_buf_1/lustick_dycml_buf_1.py"), "-o", str(netlist)],
+                   cwd=ROOT, check=True)
+    c1 = read_spice(netlist).devices["c1"]
+    assert c1.model == "sg13_lv_pmos"
+    assert (c1.d, c1.s, c1.b) == ("VDD", "VDD", "VDD") and c1.g == "dc"
+
+
+# ------------------------------------------------------------------------------
+# edge band: every row cell meets its neighbour alike
+# ------------------------------------------------------------------------------
+
+def band(cell, rules, side):
+    width = template(rules).band
+    outside = 1000
+    if side == "left":
+        window = db.Box(-outside, -outside, width, HEIGHT + outside)
+        shift = db.Trans(0, 0)
+    else:
+        window = db.Box(cell.width - width, -outside, cell.width + outside, HEIGHT + outside)
+        shift = db.Trans(db.Trans.M90, cell.width, 0)
+    layers = {rect.layer for rect in cell.rects}
+    return {layer: (region(cell, layer) & db.Region(window)).transformed(shift).merged() for layer in layers}
+
+
+@pytest.mark.parametrize("name", LIBRARY + ["inv", "nand"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_edge_band_matches_the_buffer(cells, rules, name, side):
+    reference = band(cells["lustick_dycml_buf_1"], rules, "left")
+    found = band(cells[name], rules, side)
+    held = {layer for layer, shapes in found.items() if not shapes.is_empty()}
+    assert held <= {"Metal1", "NWell", "pSD"}, held
+    for layer in ("Metal1", "NWell", "pSD"):
+        assert (found[layer] ^ reference[layer]).is_empty(), (name, side, layer)
+
+
+def test_band_check_sees_a_stray_shape(cells, rules):
+    from lustick.geometry import Rect
+    cell = cells["inv"]
+    probe = type(cell)(cell.name, cell.width, cell.height, list(cell.rects))
+    probe.rects.append(Rect("Metal1", 20, 1600, 180, 1760, "A"))
+    reference = band(cells["lustick_dycml_buf_1"], rules, "left")
+    assert not (band(probe, rules, "left")["Metal1"] ^ reference["Metal1"]).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# recorded gaps and the spacing fault
+# ------------------------------------------------------------------------------
+
+def patched_rule():
+    found = re.findall(r'^\+.*rule == "([A-Za-z0-9.]+)"', PATCH.read_text(), re.M)
+    assert len(found) == 1, "the spacing fault must lower exactly one rule"
+    return found[0]
+
+
+def test_fault_rule_sets_a_drawn_gap(cells, rules):
+    rule = patched_rule()
+    multi_finger = [name for name in LIBRARY if cells[name].gaps]
+    assert multi_finger == ["lustick_dycml_buf_1"]
+    for name in multi_finger:
+        gaps = [gap for gap in cells[name].gaps if gap.rule == rule]
+        assert gaps, f"{rule} sets no drawn gap in {name}"
+        assert all(gap.value == rules.dbu(rule) for gap in gaps)
+
+
+def test_recorded_cnt_f_is_drawn_at_exactly_its_minimum(cells, rules):
+    cell = cells["lustick_dycml_buf_1"]
+    contacts = region(cell, "Cont") & region(cell, "Activ")
+    poly = region(cell, "GatPoly")
+    value = rules.dbu("Cnt.f")
+    assert contacts.separation_check(poly, value).is_empty()
+    assert not contacts.separation_check(poly, value + 5).is_empty()
+
+
+def test_fault_patch_applies_to_a_copy(tmp_path):
+    shutil.copytree(ROOT / "lustick", tmp_path / "lustick")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCH)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "deliberate test bug" in PATCH.read_text().splitlines()[0].lower()
+
+
+# ------------------------------------------------------------------------------
+# writers and helpers
+# ------------------------------------------------------------------------------
+
+def test_both_writers_give_the_same_buffer(cells, tmp_path):
+    cell = cells["lustick_dycml_buf_1"]
+    layout.write_gds(cell, tmp_path / "k.gds", writer="klayout")
+    layout.write_gds(cell, tmp_path / "g.gds", writer="gdstk")
+    assert layout.read_shapes(tmp_path / "k.gds", cell.name) == layout.read_shapes(tmp_path / "g.gds", cell.name)
+
+
+@pytest.mark.parametrize("boxes, area", [
+    ([(0, 0, 10, 10), (5, 0, 15, 10)], 150),
+    ([(5, 0, 15, 10), (0, 0, 10, 10)], 150),
+    ([(0, 0, 10, 10), (0, 20, 10, 30)], 200),
+    ([(0, 20, 10, 30), (0, 0, 10, 10)], 200),
+    ([(0, 0, 10, 10), (2, 2, 8, 8)], 100),
+])
+def test_union_area(boxes, area):
+    assert _union_area(boxes) == area
+
+
+def placed(rules, shapes):
+    compiler = Compiler.__new__(Compiler)
+    compiler.rules, compiler.r, compiler.t = rules, rules.dbu, template(rules)
+    compiler.shapes = shapes
+    compiler.columns = []
+    return compiler.place(3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_placement_takes_the_larger_spacing(rules, order):
+    # column 2 is held off column 0 by Metal2 (0.21 um) and column 1 by Metal1 (0.18 um)
+    shapes = [Shape("Metal2", "a", 0, 200, 0, -100, 0, 100),
+              Shape("Metal1", "b", 0, 200, 1, -80, 1, 80),
+              Shape("Metal2", "c", 0, 200, 2, -100, 2, 100),
+              Shape("Metal1", "d", 0, 200, 2, -80, 2, 80)]
+    if order:
+        shapes.reverse()
+    x, binding = placed(rules, shapes)
+    assert x[2] == max(x[0] + 100 + 210 + 100, x[1] + 80 + 180 + 80)
+    assert binding[2][1] in ("M2.b", "M1.b")

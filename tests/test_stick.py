@@ -1,0 +1,185 @@
+# ==============================================================================
+# tests/test_stick.py : stick reader and the compiler's refusals
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lustick import stick
+from lustick.compile import CompileError, Compiler, compile_cell
+from lustick.netlist import read_spice
+from lustick.rules import Rules
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "stick"
+BUFFER = ROOT / "cells" / "lustick_dycml_buf_1" / "lustick_dycml_buf_1.stk"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules.load(ROOT / "rules" / "sg13g2.json")
+
+
+@pytest.fixture(scope="module")
+def buffer_netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("netlist") / "lustick_dycml_buf_1.spice"
+    subprocess.run([sys.executable, "-m", "lustick.netlist", str(BUFFER.with_suffix(".py")), "-o", str(out)],
+                   cwd=ROOT, check=True)
+    return read_spice(out)
+
+
+def edited(old, new):
+    text = BUFFER.read_text()
+    assert old in text
+    return stick.parse(text.replace(old, new, 1), "edited.stk")
+
+
+def refusal(sticks, netlist, rules):
+    with pytest.raises(stick.StickError) as error:
+        compile_cell(sticks, netlist, rules)
+    return str(error.value)
+
+
+# ------------------------------------------------------------------------------
+# reader
+# ------------------------------------------------------------------------------
+
+def test_reader_aligns_rows():
+    parsed = stick.read(BUFFER)
+    assert parsed.cell == "lustick_dycml_buf_1"
+    assert len(parsed.slots["p"]) == len(parsed.slots["n"]) == 14
+    assert parsed.breaks["n"] == {4, 6}
+    assert parsed.breaks["p"] == {6}
+    assert [t.net for t in parsed.tracks][:2] == ["CLK", "clk_n"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("p m1\n", "'cell NAME' must come first"),
+    ("cell a\ncell b\n", "one 'cell NAME' line"),
+    ("cell a\nq m1\n", "q: unknown statement"),
+    ("cell a\np m1 m-2\n", "m-2: not a device name"),
+    ("cell a\ntrack Y metal3 2\n", "expected 'track NET metal1|metal2 INDEX'"),
+    ("cell a\ntrack Y metal2 two\n", "expected 'track NET metal1|metal2 INDEX'"),
+    ("# nothing\n", "no 'cell' line"),
+])
+def test_reader_refuses_garbled_lines(text, message):
+    with pytest.raises(stick.StickError, match=message):
+        stick.parse(text, "garbled.stk")
+
+
+def test_reader_names_file_and_line():
+    with pytest.raises(stick.StickError, match=r"^garbled.stk:3: "):
+        stick.parse("cell a\n\nq\n", "garbled.stk")
+
+
+def test_missing_file():
+    with pytest.raises(stick.StickError, match="cannot read"):
+        stick.read(CASES / "absent.stk")
+
+
+# ------------------------------------------------------------------------------
+# refusals against the netlist
+# ------------------------------------------------------------------------------
+
+def test_unknown_device(buffer_netlist, rules):
+    message = refusal(edited("m5  m6", "m5  m9"), buffer_netlist, rules)
+    assert message.startswith("edited.stk:7: m9: no such device")
+
+
+def test_missing_device(buffer_netlist, rules):
+    message = refusal(edited("m5  m6", "m5  . "), buffer_netlist, rules)
+    assert "m6: device of lustick_dycml_buf_1 missing" in message
+    assert message.startswith("edited.stk:5:")
+
+
+def test_join_of_two_nets(buffer_netlist, rules):
+    # the run m1 m1 m3 m4 ends in Y_N, which m4 lacks
+    message = refusal(edited("mckn  m2  m1  m1 | m3", "mckn  m2 | m1  m1  m3"), buffer_netlist, rules)
+    assert message.startswith("edited.stk:8: m3 m4: shared diffusion joins Y_N to tail/Y")
+
+
+def test_wrong_finger_count(buffer_netlist, rules):
+    message = refusal(edited("c1 c1 c1 c1 c1 c1", "c1 c1 c1 c1 c1 . "), buffer_netlist, rules)
+    assert "c1: 5 fingers drawn, the netlist has ng=6" in message
+
+
+def test_device_in_wrong_row(buffer_netlist, rules):
+    text = BUFFER.read_text().replace("p   mckp", "p   mckn", 1).replace("n   mckn", "n   mckp", 1)
+    message = refusal(stick.parse(text, "edited.stk"), buffer_netlist, rules)
+    assert "mckn: a sg13_lv_nmos cannot sit in row p" in message
+
+
+def test_track_of_unknown_net(buffer_netlist, rules):
+    message = refusal(edited("track tail   metal2  3", "track tial   metal2  3"), buffer_netlist, rules)
+    assert message.startswith("edited.stk:15: tial: no such net")
+
+
+def test_track_outside_the_cell(buffer_netlist, rules):
+    message = refusal(edited("track tail   metal2  3", "track tail   metal2  8"), buffer_netlist, rules)
+    assert "track 8 is not an inner track" in message
+
+
+def test_tracks_that_overlap(buffer_netlist, rules):
+    message = refusal(edited("track tail   metal2  3", "track tail   metal2  2"), buffer_netlist, rules)
+    assert "tracks of dc and tail overlap on metal2 2" in message
+
+
+def test_unreachable_track(buffer_netlist, rules):
+    # Y on the CLK row of metal1: its columns sit inside CLK's span
+    message = refusal(edited("track Y      metal2  6", "track Y      metal1  4"), buffer_netlist, rules)
+    assert "overlap" in message or "cannot reach" in message
+
+
+def test_wrong_cell(buffer_netlist, rules):
+    message = refusal(edited("cell lustick_dycml_buf_1", "cell lustick_other"), buffer_netlist, rules)
+    assert "stick diagram of lustick_other, netlist of lustick_dycml_buf_1" in message
+
+
+# ------------------------------------------------------------------------------
+# limits
+# ------------------------------------------------------------------------------
+
+def test_finger_width_at_the_row_limit(rules):
+    cell = compile_cell(stick.read(CASES / "inv.stk"), read_spice(CASES / "inv_720.spice"), rules)
+    assert cell.width % 480 == 0
+
+
+def test_finger_width_past_the_row_limit(rules):
+    with pytest.raises(stick.StickError, match="finger width 725 nm exceeds the row's 720 nm"):
+        compile_cell(stick.read(CASES / "inv.stk"), read_spice(CASES / "inv_725.spice"), rules)
+
+
+def test_open_net_is_drawn_and_reported(rules):
+    compiler = Compiler(stick.read(CASES / "nand_open.stk"), read_spice(CASES / "nand_open.spice"), rules)
+    cell = compiler.compile()
+    assert any(w.startswith("Y: terminals in several columns") for w in compiler.warnings)
+    assert any(rect.net == "Y" for rect in cell.rects)
+
+
+def test_uncontacted_series_node(rules):
+    compiler = Compiler(stick.read(CASES / "nand.stk"), read_spice(CASES / "nand_open.spice"), rules)
+    cell = compiler.compile()
+    assert not compiler.warnings
+    assert not any(rect.net == "mid" and rect.layer == "Cont" for rect in cell.rects)
+
+
+# ------------------------------------------------------------------------------
+# command line writes nothing half
+# ------------------------------------------------------------------------------
+
+def test_cli_failure_leaves_no_files(tmp_path):
+    bad = tmp_path / "bad.stk"
+    bad.write_text(BUFFER.read_text().replace("m5  m6", "m5  m9", 1))
+    netlist = tmp_path / "buf.spice"
+    subprocess.run([sys.executable, "-m", "lustick.netlist", str(BUFFER.with_suffix(".py")), "-o", str(netlist)],
+                   cwd=ROOT, check=True)
+    gds, lef = tmp_path / "out.gds", tmp_path / "out.lef"
+    result = subprocess.run([sys.executable, "-m", "lustick.compile", str(bad), str(netlist),
+                             "--gds", str(gds), "--lef", str(lef)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "m9: no such device" in result.stderr
+    assert not gds.exists() and not lef.exists()
+    assert set(p.name for p in tmp_path.iterdir()) == {"bad.stk", "buf.spice"}
