@@ -2,10 +2,9 @@
 # lustick/compile.py : stick diagram and rules to cell geometry
 # ==============================================================================
 
-import math
 from dataclasses import dataclass, field
 
-from lustick.geometry import Cell, Gap, Label, Pin, Rect
+from lustick.geometry import Cell, Gap, Pin, Rect
 from lustick.stick import Stick, StickError
 
 # ------------------------------------------------------------------------------
@@ -39,7 +38,6 @@ class Template:
     p_top: int
     pad_n: int
     pad_p: int
-    clk_y: int
     well_y: int
     band: int
     nwell_ext: int
@@ -77,7 +75,7 @@ def template(rules) -> Template:
     band = -(-band // 10) * 10
     return Template(
         rail_half=rail_half, n_bottom=n_bottom, n_top=n_top, p_bottom=p_bottom, p_top=p_top,
-        pad_n=pad_n, pad_p=pad_p, clk_y=CLK_TRACK * TRACK_PITCH, well_y=well_y, band=band,
+        pad_n=pad_n, pad_p=pad_p, well_y=well_y, band=band,
         nwell_ext=r("NW.c") - band, psd_ext=r("pSD.c") - band,
         nwell_top=p_top + r("NW.c"))
 
@@ -172,6 +170,10 @@ def _check_devices(stick: Stick, netlist):
             raise StickError(f"{stick.where(stick.cell_line)}: {name}: device of {netlist.cell} missing from the stick diagram")
         if len(slots) != device.ng:
             raise StickError(f"{stick.where(slots[0].line)}: {name}: {len(slots)} fingers drawn, the netlist has ng={device.ng}")
+    if "CLK" in netlist.ports and not any(
+            (t.net, t.layer, t.index) == ("CLK", "metal1", CLK_TRACK) for t in stick.tracks):
+        raise StickError(f"{stick.where(stick.cell_line)}: CLK must lie on metal1 track {CLK_TRACK}, "
+                         f"the clock pin's fixed track")
     for track in stick.tracks:
         if not _net_known(netlist, track.net):
             raise StickError(f"{stick.where(track.line)}: {track.net}: no such net in {netlist.cell}")
@@ -248,6 +250,14 @@ def _orient(stick, row, run, netlist, rules):
     return Chain(row=row, devices=devices, nets=options[0], width=width, options=options)
 
 
+def _contact_stack(y0, y1, r):
+    """Bottom edge, count and height of the contacts that fit across y0..y1."""
+    size, space = r("Cnt.a"), r("Cnt.b")
+    count = max(1, (y1 - y0 - 2 * r("Cnt.c") + space) // (size + space))
+    stack = count * size + (count - 1) * space
+    return (y0 + y1 - stack) // 2 // 5 * 5, count, stack
+
+
 def _terminal_count(netlist, chains):
     """Diffusion positions and gate uses of each net, to find uncontacted series nodes."""
     positions = {}
@@ -277,7 +287,6 @@ def _columns(stick, netlist, chains):
             state[chain.row].setdefault(k, {})[kind] = (net, index)
 
     columns = []
-    gate_columns = {}
     for k in range(gate_count + 1):
         split = any("start" in state[row].get(k, {}) and "end" in state[row].get(k, {}) for row in ("p", "n"))
         left = Column("diff", f"D{k}" + ("L" if split else ""))
@@ -308,7 +317,6 @@ def _columns(stick, netlist, chains):
                 slot = stick.slots[row][k]
                 if slot.device is not None:
                     column.rows[row] = netlist.devices[slot.device]
-            gate_columns[k] = len(columns)
             columns.append(column)
 
     # columns each chain's active runs over
@@ -316,7 +324,7 @@ def _columns(stick, netlist, chains):
         chain.columns = [c for c, column in enumerate(columns)
                          if column.kind == "diff" and column.rows.get(chain.row)
                          and column.rows[chain.row].chain == index]
-    return columns, gate_columns
+    return columns
 
 
 # ------------------------------------------------------------------------------
@@ -332,7 +340,6 @@ class Compiler:
         self.t = template(rules)
         self.shapes = []
         self.terminals = {}         # net -> list of (column, y0, y1, kind)
-        self.pad_y = {}
 
     # ---- helpers ------------------------------------------------------------
 
@@ -379,11 +386,8 @@ class Compiler:
 
     def draw_contacts(self, c, row, piece, chain):
         r = self.r
-        y0, y1 = self.row_span(row, chain.width)
-        size, space, enclosure = r("Cnt.a"), r("Cnt.b"), r("Cnt.c")
-        count = max(1, (y1 - y0 - 2 * enclosure + space) // (size + space))
-        stack = count * size + (count - 1) * space
-        bottom = (y0 + y1 - stack) // 2 // 5 * 5
+        size, space = r("Cnt.a"), r("Cnt.b")
+        bottom, count, stack = _contact_stack(*self.row_span(row, chain.width), r)
         for i in range(count):
             yc = bottom + i * (size + space)
             self.add(_column_shape("Cont", piece.net, c, size // 2, yc, yc + size, tag="diff"))
@@ -403,7 +407,6 @@ class Compiler:
 
     def draw_gate(self, c, column, chains):
         r = self.r
-        t = self.t
         pad_half = r("Cnt.a") // 2 + r("Cnt.d")
         devices = column.rows
         joined = len(devices) == 2 and devices["p"].g == devices["n"].g
@@ -487,11 +490,6 @@ class Compiler:
         else:
             m1 = _column_shape("Metal1", net, column, end, y - side, y + side, tag="landing")
         return [m1, _column_shape("Via1", net, column, half, y - half, y + half)]
-
-    def m2_cap(self, column, y, net):
-        r = self.r
-        half = r("V1.a") // 2
-        return _column_shape("Metal2", net, column, r("M2.a") // 2, y - half - r("M2.c1"), y + half + r("M2.c1"))
 
     def reach(self, net, column, y0, y1, target, track_layer):
         """Join a terminal's Metal1 (y0..y1) to the track at y = target."""
@@ -664,7 +662,7 @@ class Compiler:
         self.warnings = []
         _check_devices(self.stick, self.netlist)
         chains = _chains(self.stick, self.netlist, self.rules)
-        self.columns, _ = _columns(self.stick, self.netlist, chains)
+        self.columns = _columns(self.stick, self.netlist, chains)
         self.draw_devices(self.columns, chains)
         self.route()
         self.pin_strips()
@@ -767,9 +765,7 @@ def compile_tap(stick, netlist, rules) -> Cell:
         y0, y1 = (t.n_bottom, t.n_top) if row == "n" else (t.p_bottom, t.p_top)
         cell.rects.append(Rect("Activ", x0, y0, x1, y1, net))
         size, space = r("Cnt.a"), r("Cnt.b")
-        count = max(1, (y1 - y0 - 2 * r("Cnt.c") + space) // (size + space))
-        stack = count * size + (count - 1) * space
-        bottom = (y0 + y1 - stack) // 2 // 5 * 5
+        bottom, count, stack = _contact_stack(y0, y1, r)
         xc = width // 2
         for i in range(count):
             yc = bottom + i * (size + space)

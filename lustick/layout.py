@@ -3,16 +3,14 @@
 # ==============================================================================
 
 import datetime
-import os
-import tempfile
 from pathlib import Path
 
+from .files import replacing
 from .geometry import DBU_PER_UM
 from .layers import LAYERS, PIN_LAYER, TEXT_LAYER
 
 LIBRARY   = "lustick"
 WRITERS   = ("klayout", "gdstk", "auto")
-FILE_MODE = 0o644
 
 # gdstk stamps the clock time unless given a date, and klayout writes zeros
 # once told to drop timestamps; both keep equal cells at equal bytes
@@ -140,20 +138,8 @@ def write_gds(cell, path, writer="klayout"):
         writer = "klayout" if _klayout_available() else "gdstk"
     emit = _write_klayout if writer == "klayout" else _write_gdstk
 
-    # temp file beside the target so the rename stays on one file system
-    path = Path(path)
-    handle, temp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
-                                    dir=path.parent)
-    os.close(handle)
-    try:
-        emit(cell.name, boxes, texts, temp)
-        # mkstemp makes the file private; open it up before it takes the real name
-        os.chmod(temp, FILE_MODE)
-        os.replace(temp, path)
-    except BaseException:
-        if os.path.exists(temp):
-            os.unlink(temp)
-        raise
+    with replacing(path) as temporary:
+        emit(cell.name, boxes, texts, temporary)
 
 
 # ==============================================================================

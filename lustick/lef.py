@@ -2,14 +2,12 @@
 # lustick/lef.py : LEF macros and site for lustick cells
 # ==============================================================================
 
-import os
-import tempfile
-from pathlib import Path
 
 import klayout.db as kdb
 
 from .geometry import DBU_PER_UM
-from .layout import FILE_MODE, merged_boxes, pin_metal
+from .files import write_text
+from .layout import merged_boxes, pin_metal
 
 HEADER = ('VERSION 5.8 ;\n'
           'BUSBITCHARS "[]" ;\n'
@@ -189,18 +187,7 @@ def write_lef(text, path):
     if not isinstance(text, str) or not text.rstrip().endswith("END LIBRARY"):
         raise ValueError(f"{path}: text does not end in END LIBRARY, "
                          f"so it is not a whole LEF file")
-    path = Path(path)
-    handle, temp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
-                                    dir=path.parent)
-    try:
-        with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temp, FILE_MODE)
-        os.replace(temp, path)
-    except BaseException:
-        if os.path.exists(temp):
-            os.unlink(temp)
-        raise
+    write_text(path, text, encoding="ascii")
 
 
 # ==============================================================================

@@ -8,11 +8,12 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from itertools import takewhile
 from pathlib import Path
+
+from .files import write_text
 
 REPO_ROOT = Path(__file__).resolve().parents[1]
 
@@ -423,15 +424,7 @@ def build(source: Path) -> str:
 
 def write_atomic(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    write_text(path, text)
 
 
 # ==============================================================================

@@ -8,9 +8,10 @@ import math
 import os
 import re
 import sys
-import tempfile
 from decimal import Decimal
 from pathlib import Path
+
+from .files import write_text
 
 KIT = "ihp-sg13g2"
 DECK = "libs.tech/klayout/tech/drc/rule_decks"
@@ -266,16 +267,7 @@ def dump(table):
 
 
 def write_table(table, path):
-    path = Path(path)
-    text = dump(table)
-    descriptor, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(descriptor, "w", encoding="utf-8") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    write_text(path, dump(table))
 
 
 class Rules:

@@ -183,3 +183,8 @@ def test_cli_failure_leaves_no_files(tmp_path):
     assert "m9: no such device" in result.stderr
     assert not gds.exists() and not lef.exists()
     assert set(p.name for p in tmp_path.iterdir()) == {"bad.stk", "buf.spice"}
+
+
+def test_clock_off_its_fixed_track(buffer_netlist, rules):
+    message = refusal(edited("track CLK    metal1  4", "track CLK    metal1  3"), buffer_netlist, rules)
+    assert "CLK must lie on metal1 track 4" in message

@@ -16,11 +16,15 @@ class lustick_dycml_buf_1:
     These are first sizes from a hand estimate. The load is the Liberty
     max_capacitance, three buffer inputs at about 0.9 fF of PDN gate each and
     5 fF of routed wire, so about 8 fF with the drain. The falling output ends
-    near VDD x CL / (CL + C1), and a swing of 0.60 x VDD needs C1 of at least
-    1.5 x CL, or 12 fF. The PMOS model card gives toxo = 1.97 nm, which is
-    17.5 fF/um2, so the 4.2 um x 1 um gate of c1 is about 74 fF in inversion.
-    The output then ends near 0.1 x VDD, a swing of about 0.9 x VDD against the
-    0.60 x VDD row. The next issue sizes the cell by simulation.
+    near VDD x CL / (CL + C1), so a swing of 0.60 x VDD needs an effective C1
+    of at least 1.5 x CL, or 12 fF. The PMOS model card gives toxo = 1.97 nm,
+    17.5 fF/um2, so the 4.2 um x 1 um gate of c1 holds about 74 fF while it is
+    inverted. It leaves inversion as dc rises toward VDD - |Vth|, so the charge
+    it takes is well below 74 fF x the dc swing. The single-stack ngspice run
+    in section 3 of the design review of the plan gave a swing of 0.73 x VDD
+    with a 4 um x 1 um PMOS C1 and 8 fF loads at slow_0p90V_125C, and 0.52 with
+    2 um x 1 um, which sets c1 at 4.2 um x 1 um. The next issue sizes the cell
+    by simulation.
     """
 
     A, A_N, CLK = h.Inputs(3)

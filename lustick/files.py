@@ -1,0 +1,32 @@
+# ==============================================================================
+# lustick/files.py : generated files take their name only when whole
+# ==============================================================================
+
+import os
+import tempfile
+from contextlib import contextmanager
+from pathlib import Path
+
+FILE_MODE = 0o644
+
+
+@contextmanager
+def replacing(path):
+    """Yield a temporary path beside PATH, renamed to PATH once the block ends cleanly."""
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    os.close(handle)
+    try:
+        yield temporary
+        # mkstemp makes the file private; open it up before it takes the real name
+        os.chmod(temporary, FILE_MODE)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def write_text(path, text, encoding="utf-8"):
+    with replacing(path) as temporary:
+        with open(temporary, "w", encoding=encoding, newline="\n") as stream:
+            stream.write(text)
