@@ -340,6 +340,7 @@ class Compiler:
         self.t = template(rules)
         self.shapes = []
         self.terminals = {}         # net -> list of (column, y0, y1, kind)
+        self.warnings = []
 
     # ---- helpers ------------------------------------------------------------
 
@@ -659,7 +660,6 @@ class Compiler:
     # ---- output -------------------------------------------------------------
 
     def compile(self) -> Cell:
-        self.warnings = []
         _check_devices(self.stick, self.netlist)
         chains = _chains(self.stick, self.netlist, self.rules)
         self.columns = _columns(self.stick, self.netlist, chains)
@@ -689,32 +689,35 @@ class Compiler:
         return cell
 
     def fix_area(self):
-        """Stretch short Metal1 pieces along their column to the M1.d area."""
+        """Stretch short Metal1 and Metal2 pieces along their column to the minimum area."""
         r = self.r
-        need = r("M1.d")
-        pieces = {}
-        for s in self.shapes:
-            if s.layer == "Metal1" and s.c0 == s.c1:
-                pieces.setdefault((s.net, s.c0), []).append(s)
-        for (net, column), group in pieces.items():
-            spans = [s for s in self.shapes if s.layer == "Metal1" and s.net == net and s.c0 != s.c1]
-            if any(s.covers(column) for s in spans) or net in RAILS.values():
-                continue
-            area = _union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in group])
-            if area >= need:
-                continue
-            width = r("M1.a")
-            extra = -(-(need - area) // width // 5) * 5
-            low = min(s.y0 for s in group)
-            high = max(s.y1 for s in group)
-            if (low + high) // 2 > HEIGHT // 2:
-                y0, y1 = high, high + extra
-            else:
-                y0, y1 = low - extra, low
-            if self.conflicts("Metal1", column, y0, y1, net):
-                raise CompileError(f"{self.stick.where(self.stick.cell_line)}: Metal1 of {net} in column "
-                                   f"{self.columns[column].name} is under the M1.d area and cannot grow")
-            self.add(_column_shape("Metal1", net, column, width // 2, y0, y1))
+        for layer, area_rule, width_rule in (("Metal1", "M1.d", "M1.a"), ("Metal2", "M2.d", "M2.a")):
+            need, width = r(area_rule), r(width_rule)
+            pieces = {}
+            for s in self.shapes:
+                if s.layer == layer and s.c0 == s.c1:
+                    pieces.setdefault((s.net, s.c0), []).append(s)
+            for (net, column), group in pieces.items():
+                spans = [s for s in self.shapes if s.layer == layer and s.net == net and s.c0 != s.c1]
+                if any(s.covers(column) for s in spans) or net in RAILS.values():
+                    continue
+                area = _union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in group])
+                if area >= need:
+                    continue
+                extra = -(-(need - area) // width // 5) * 5
+                low = min(s.y0 for s in group)
+                high = max(s.y1 for s in group)
+                # grow toward the row the piece sits in, else the other way
+                ends = [(high, high + extra), (low - extra, low)]
+                if (low + high) // 2 < HEIGHT // 2:
+                    ends.reverse()
+                for y0, y1 in ends:
+                    if not self.conflicts(layer, column, y0, y1, net):
+                        self.add(_column_shape(layer, net, column, width // 2, y0, y1))
+                        break
+                else:
+                    raise CompileError(f"{self.stick.where(self.stick.cell_line)}: {layer} of {net} in column "
+                                       f"{self.columns[column].name} is under the {area_rule} area and cannot grow")
 
     def frame(self, cell):
         t = self.t

@@ -208,3 +208,19 @@ def test_placement_takes_the_larger_spacing(rules, order):
     x, binding = placed(rules, shapes)
     assert x[2] == max(x[0] + 100 + 210 + 100, x[1] + 80 + 180 + 80)
     assert binding[2][1] in ("M2.b", "M1.b")
+
+
+def grown(rules, height):
+    compiler = Compiler.__new__(Compiler)
+    compiler.rules, compiler.r, compiler.t = rules, rules.dbu, template(rules)
+    compiler.shapes = [Shape("Metal2", "a", 1000, 1000 + height, 0, -100, 0, 100)]
+    compiler.fix_area()
+    return _union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in compiler.shapes])
+
+
+def test_metal2_piece_at_its_minimum_area_is_kept(rules):
+    assert grown(rules, 720) == 200 * 720 == rules.dbu("M2.d")
+
+
+def test_metal2_piece_just_under_its_area_grows(rules):
+    assert 200 * 715 < rules.dbu("M2.d") <= grown(rules, 715)
