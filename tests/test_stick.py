@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from lustick import stick
-from lustick.compile import CompileError, Compiler, compile_cell
+from lustick.compile import Compiler, Shape, compile_cell
 from lustick.netlist import read_spice
 from lustick.rules import Rules
 
@@ -84,58 +84,40 @@ def test_missing_file():
 # refusals against the netlist
 # ------------------------------------------------------------------------------
 
-def test_unknown_device(buffer_netlist, rules):
-    message = refusal(edited("m5  m6", "m5  m9"), buffer_netlist, rules)
-    assert message.startswith("edited.stk:7: m9: no such device")
-
-
-def test_missing_device(buffer_netlist, rules):
-    message = refusal(edited("m5  m6", "m5  . "), buffer_netlist, rules)
-    assert "m6: device of lustick_dycml_buf_1 missing" in message
-    assert message.startswith("edited.stk:5:")
-
-
-def test_join_of_two_nets(buffer_netlist, rules):
+@pytest.mark.parametrize("old, new, message", [
+    ("m5  m6", "m5  m9", "edited.stk:7: m9: no such device in lustick_dycml_buf_1"),
+    ("m5  m6", "m5  . ", "edited.stk:5: m6: device of lustick_dycml_buf_1 missing from the stick diagram"),
     # the run m1 m1 m3 m4 ends in Y_N, which m4 lacks
-    message = refusal(edited("mckn  m2  m1  m1 | m3", "mckn  m2 | m1  m1  m3"), buffer_netlist, rules)
-    assert message.startswith("edited.stk:8: m3 m4: shared diffusion joins Y_N to tail/Y")
-
-
-def test_wrong_finger_count(buffer_netlist, rules):
-    message = refusal(edited("c1 c1 c1 c1 c1 c1", "c1 c1 c1 c1 c1 . "), buffer_netlist, rules)
-    assert "c1: 5 fingers drawn, the netlist has ng=6" in message
+    ("mckn  m2  m1  m1 | m3", "mckn  m2 | m1  m1  m3", "edited.stk:8: m3 m4: shared diffusion joins Y_N to tail/Y"),
+    ("c1 c1 c1 c1 c1 c1", "c1 c1 c1 c1 c1 . ", "edited.stk:7: c1: 5 fingers drawn, the netlist has ng=6"),
+    ("track tail   metal2  3", "track tial   metal2  3", "edited.stk:15: tial: no such net in lustick_dycml_buf_1"),
+    ("track tail   metal2  3", "track tail   metal2  8", "edited.stk:15: track 8 is not an inner track"),
+    ("track tail   metal2  3", "track tail   metal2  2", "edited.stk:15: tracks of dc and tail overlap on metal2 2"),
+    ("track Y      metal2  6", "track Y      metal1  4", "edited.stk:17: tracks of CLK and Y overlap on metal1 4"),
+    ("track CLK    metal1  4", "track CLK    metal1  3", "edited.stk:5: CLK must lie on metal1 track 4"),
+    ("cell lustick_dycml_buf_1", "cell lustick_other",
+     "edited.stk:5: stick diagram of lustick_other, netlist of lustick_dycml_buf_1"),
+])
+def test_refusal(buffer_netlist, rules, old, new, message):
+    assert refusal(edited(old, new), buffer_netlist, rules).startswith(message)
 
 
 def test_device_in_wrong_row(buffer_netlist, rules):
     text = BUFFER.read_text().replace("p   mckp", "p   mckn", 1).replace("n   mckn", "n   mckp", 1)
     message = refusal(stick.parse(text, "edited.stk"), buffer_netlist, rules)
-    assert "mckn: a sg13_lv_nmos cannot sit in row p" in message
+    assert message.startswith("edited.stk:7: mckn: a sg13_lv_nmos cannot sit in row p")
 
 
-def test_track_of_unknown_net(buffer_netlist, rules):
-    message = refusal(edited("track tail   metal2  3", "track tial   metal2  3"), buffer_netlist, rules)
-    assert message.startswith("edited.stk:15: tial: no such net")
-
-
-def test_track_outside_the_cell(buffer_netlist, rules):
-    message = refusal(edited("track tail   metal2  3", "track tail   metal2  8"), buffer_netlist, rules)
-    assert "track 8 is not an inner track" in message
-
-
-def test_tracks_that_overlap(buffer_netlist, rules):
-    message = refusal(edited("track tail   metal2  3", "track tail   metal2  2"), buffer_netlist, rules)
-    assert "tracks of dc and tail overlap on metal2 2" in message
-
-
-def test_unreachable_track(buffer_netlist, rules):
-    # Y on the CLK row of metal1: its columns sit inside CLK's span
-    message = refusal(edited("track Y      metal2  6", "track Y      metal1  4"), buffer_netlist, rules)
-    assert "overlap" in message or "cannot reach" in message
-
-
-def test_wrong_cell(buffer_netlist, rules):
-    message = refusal(edited("cell lustick_dycml_buf_1", "cell lustick_other"), buffer_netlist, rules)
-    assert "stick diagram of lustick_other, netlist of lustick_dycml_buf_1" in message
+def test_unreachable_track(rules):
+    # Metal1 and Metal2 of other nets both cross the column below the track
+    compiler = Compiler.__new__(Compiler)
+    compiler.rules, compiler.r = rules, rules.dbu
+    compiler.stick = stick.parse("cell x\ntrack Y metal2 6\n", "synthetic.stk")
+    compiler.columns = [type("Column", (), {"name": "D0"})()]
+    compiler.shapes = [Shape("Metal1", "a", 1600, 1760, 0, -500, 0, 500, tag="track"),
+                       Shape("Metal2", "b", 1580, 1780, 0, -500, 0, 500, tag="track")]
+    with pytest.raises(stick.StickError, match=r"^synthetic.stk:2: Y: column D0 cannot reach y = 2.52 um"):
+        compiler.reach("Y", 0, 400, 1000, 2520, "metal2")
 
 
 # ------------------------------------------------------------------------------
@@ -184,7 +166,3 @@ def test_cli_failure_leaves_no_files(tmp_path):
     assert not gds.exists() and not lef.exists()
     assert set(p.name for p in tmp_path.iterdir()) == {"bad.stk", "buf.spice"}
 
-
-def test_clock_off_its_fixed_track(buffer_netlist, rules):
-    message = refusal(edited("track CLK    metal1  4", "track CLK    metal1  3"), buffer_netlist, rules)
-    assert "CLK must lie on metal1 track 4" in message
