@@ -756,9 +756,8 @@ def compile_tap(stick, netlist, rules) -> Cell:
     width = 2 * SITE_WIDTH
     cell = Cell(name=netlist.cell, width=width, height=HEIGHT, physical_only=True)
 
-    # pSD strips of the common band, cut around the n+ tie
-    strip = t.psd_ext + max(r("pSD.a") - t.psd_ext, t.band)
-    strip = -(-strip // 10) * 10 - t.psd_ext
+    # pSD of the common band, wide enough for pSD.a alone, and the n+ tie clear of it
+    strip = -(-max(r("pSD.a"), t.band + t.psd_ext) // 10) * 10 - t.psd_ext
     cell.rects.append(Rect("pSD", -t.psd_ext, t.well_y, strip, HEIGHT))
     cell.rects.append(Rect("pSD", width - strip, t.well_y, width + t.psd_ext, HEIGHT))
     x0 = -(-(strip + r("pSD.d1")) // 10) * 10
