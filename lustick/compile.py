@@ -672,7 +672,7 @@ class Compiler:
 
         right = max(x[s.c1] + s.dx1 for s in self.shapes)
         width = -(-(right + self.t.band) // SITE_WIDTH) * SITE_WIDTH
-        cell = Cell(name=self.netlist.cell, width=width, height=HEIGHT)
+        cell = Cell(name=self.netlist.cell, width=width, height=HEIGHT, warnings=self.warnings)
         self.track_rects = []
         for s in self.shapes:
             rect = Rect(s.layer, x[s.c0] + s.dx0, s.y0, x[s.c1] + s.dx1, s.y1, s.net)
@@ -809,9 +809,9 @@ def compile_cell(stick: Stick, netlist, rules) -> Cell:
 def main(argv=None):
     import argparse
     import sys
-    from pathlib import Path
 
     from lustick import layout, lef, stick as sticks
+    from lustick.files import write_text
     from lustick.netlist import NetlistError, read_spice
     from lustick.rules import RuleError, Rules
 
@@ -825,10 +825,8 @@ def main(argv=None):
     parser.add_argument("--writer", default="auto")
     args = parser.parse_args(argv)
     try:
-        parsed, netlist, rules = sticks.read(args.stick), read_spice(args.netlist), Rules.load(args.rules)
-        compiler = None if _is_tap(parsed) else Compiler(parsed, netlist, rules)
-        cell = compile_tap(parsed, netlist, rules) if compiler is None else compiler.compile()
-        for warning in compiler.warnings if compiler else []:
+        cell = compile_cell(sticks.read(args.stick), read_spice(args.netlist), Rules.load(args.rules))
+        for warning in cell.warnings:
             print(f"lustick.compile: {args.stick}: warning: {warning}", file=sys.stderr)
         layout.write_gds(cell, args.gds, writer=args.writer)
         if args.lef:
@@ -836,7 +834,7 @@ def main(argv=None):
             lef.write_lef(note + lef.cell_lef(cell), args.lef)
         if args.gaps:
             lines = [f"{gap.rule:8} {gap.value:5d} {'/'.join(gap.layers):16} {gap.where}" for gap in cell.gaps]
-            Path(args.gaps).write_text("".join(line + "\n" for line in lines))
+            write_text(args.gaps, "".join(line + "\n" for line in lines))
     except (StickError, NetlistError, RuleError, ValueError, OSError) as error:
         print(f"lustick.compile: {error}", file=sys.stderr)
         return 1

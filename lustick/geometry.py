@@ -61,5 +61,6 @@ class Cell:
     labels: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     gaps: list = field(default_factory=list)
+    warnings: list = field(default_factory=list)
     site: str = "lustick_site"
     physical_only: bool = False

@@ -2,7 +2,6 @@
 # lustick/lef.py : LEF macros and site for lustick cells
 # ==============================================================================
 
-
 import klayout.db as kdb
 
 from .geometry import DBU_PER_UM

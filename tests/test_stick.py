@@ -137,7 +137,7 @@ def test_finger_width_past_the_row_limit(rules):
 def test_open_net_is_drawn_and_reported(rules):
     compiler = Compiler(stick.read(CASES / "nand_open.stk"), read_spice(CASES / "nand_open.spice"), rules)
     cell = compiler.compile()
-    assert any(w.startswith("Y: terminals in several columns") for w in compiler.warnings)
+    assert any(w.startswith("Y: terminals in several columns") for w in cell.warnings)
     assert any(rect.net == "Y" for rect in cell.rects)
 
 
