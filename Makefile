@@ -4,12 +4,27 @@
 
 PYTHON       ?= .venv/bin/python
 HDL21_PYTHON ?= .venv-hdl21/bin/python
-PDK_ROOT     ?= /opt/pdk
-export PDK_ROOT
 export LUSTICK_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
 
-CELLS   := lustick_tap lustick_dycml_buf_1
+CELLS   := $(sort $(notdir $(wildcard cells/*)))
 SOURCES := $(wildcard lustick/*.py)
+
+# ------------------------------------------------------------------------------
+# set-up checks, before any recipe runs
+# ------------------------------------------------------------------------------
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(PYTHON)),)
+$(error $(PYTHON) is missing; create it with: python3 -m venv .venv && .venv/bin/pip install -r requirements.txt)
+endif
+ifeq ($(wildcard $(HDL21_PYTHON)),)
+$(error $(HDL21_PYTHON) is missing; create it with: python3 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt)
+endif
+endif
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -35,7 +50,7 @@ build/netlist/%.spice: cells/$$*/$$*.py lustick/netlist.py
 gds: $(GDS)
 lef: $(LEFS)
 
-build/gds/%.gds build/lef/%.lef build/gaps/%.txt &: cells/$$*/$$*.stk build/netlist/%.spice rules/sg13g2.json $(SOURCES)
+build/gds/%.gds build/lef/%.lef build/gaps/%.txt &: cells/$$*/$$*.stk build/netlist/%.spice build/rules.ok $(SOURCES)
 	@mkdir -p build/gds build/lef build/gaps
 	$(PYTHON) -m lustick.compile $< build/netlist/$*.spice --rules rules/sg13g2.json \
 	    --gds build/gds/$*.gds --lef build/lef/$*.lef --gaps build/gaps/$*.txt
@@ -55,8 +70,13 @@ views: $(LEFS)
 rules:
 	$(PYTHON) -m lustick.rules write -o rules/sg13g2.json
 
-check-rules:
+# every compile waits for the table to match the deck
+check-rules: build/rules.ok
+
+build/rules.ok: rules/sg13g2.json lustick/rules.py
+	@mkdir -p build
 	$(PYTHON) -m lustick.rules check rules/sg13g2.json
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # tests, then sign-off
