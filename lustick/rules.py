@@ -26,7 +26,7 @@ USED = (
     "Act.a", "Act.b", "Act.c", "Act.d",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e", "M1.e_w",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
     "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
@@ -238,6 +238,9 @@ def read_deck(pdk_root, kit=KIT):
     rules = {}
     for name in sorted(USED):
         entry = deck_rule(name, values, reads, outputs, grid, values_path)
+        if entry["value"] <= 0:
+            raise RuleError(f"{entry['source']}: rule {name} is {entry['value']} in the deck; "
+                            f"the compiler needs a positive value")
         unit = "um2" if any(mark in entry["text"] for mark in AREA) else "um"
         rules[name] = {"value": entry["value"], "unit": unit, "key": entry["key"],
                        "source": entry["source"], "text": entry["text"]}
@@ -296,6 +299,8 @@ class Rules:
                 raise RuleError(f"{path}: rule {name} has no value")
             if not is_number(entry["value"]):
                 raise RuleError(f"{path}: value of rule {name} is {entry['value']!r}, not a number")
+            if entry["value"] <= 0:
+                raise RuleError(f"{path}: value of rule {name} is {entry['value']!r}, a rule value must be positive")
             if not isinstance(entry.get("source"), str):
                 raise RuleError(f"{path}: rule {name} has no source")
             if entry.get("unit", "um") not in ("um", "um2"):

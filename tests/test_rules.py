@@ -390,3 +390,37 @@ def test_nearest_rule_comment(above, below, expected):
     lines += ["x = 1"] * (below - 1)
     lines += ["# Rule Gat.b: comment below is 0.18 um"]
     assert rules_module.rule_comment(lines, above, "Gat_b", "deck.drc:1") == expected
+
+
+@pytest.mark.parametrize("value, refused", [(0.005, False), (0.0, True), (-0.005, True)])
+def test_load_needs_positive_values(tmp_path, value, refused):
+    document = table_document()
+    document["rules"]["Cnt.f"]["value"] = value
+    table = write_document(tmp_path / "table.json", document)
+
+    if refused:
+        with pytest.raises(RuleError, match=r"table\.json: value of rule Cnt\.f is .*, a rule value must be positive"):
+            Rules.load(table)
+    else:
+        assert Rules.load(table).dbu("Cnt.f") == 5
+
+
+def test_zero_in_deck_fails_write(pdk_root, tmp_path):
+    root = copy_deck(pdk_root, tmp_path / "pdk")
+    edit(root / DECK / "sg13g2_tech_default.json", '"Gat_b": 0.18,', '"Gat_b": 0,')
+
+    with pytest.raises(RuleError, match=r"5_8_gatpoly\.drc:\d+: rule Gat\.b is 0 in the deck"):
+        read_deck(root)
+
+
+def test_compile_refuses_a_table_the_check_rejects(tmp_path):
+    document = table_document()
+    document["rules"]["Cnt.f"]["value"] = -0.11
+    table = write_document(tmp_path / "table.json", document)
+    result = subprocess.run([sys.executable, "-m", "lustick.compile", "cells/lustick_tap/lustick_tap.stk",
+                             "tests/cases/stick/inv.spice", "--rules", str(table),
+                             "--gds", str(tmp_path / "out.gds")],
+                            cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "rule Cnt.f" in result.stderr and "must be positive" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
