@@ -2,11 +2,10 @@
 # lustick/lef.py : LEF macros and site for lustick cells
 # ==============================================================================
 
-import klayout.db as kdb
-
-from .geometry import DBU_PER_UM
+from .boxes import area, difference
 from .files import write_text
-from .layout import merged_boxes, pin_metal
+from .geometry import DBU_PER_UM
+from .layout import pin_metal
 
 HEADER = ('VERSION 5.8 ;\n'
           'BUSBITCHARS "[]" ;\n'
@@ -57,13 +56,6 @@ def _box(rect):
     return tuple(int(v) for v in box)
 
 
-def _region(boxes):
-    region = kdb.Region()
-    for box in boxes:
-        region.insert(kdb.Box(*box))
-    return region
-
-
 # ==============================================================================
 # Pins
 # ==============================================================================
@@ -98,11 +90,11 @@ def _pin_nets(cell):
 def _check_pins_on_metal(cell, nets, metal):
     for net, entry in nets.items():
         for layer, box in entry["shapes"]:
-            outside = _region([box]) - metal[layer]
-            if not outside.is_empty():
+            outside = difference([box], metal[layer])
+            if outside:
                 raise ValueError(f"cell {cell.name} pin {net}: {layer} pin "
                                  f"{_coords(box)} reaches past the drawn "
-                                 f"{layer} by {outside.area()} nm2")
+                                 f"{layer} by {area(outside)} nm2")
 
 
 # ==============================================================================
@@ -117,7 +109,7 @@ def macro_lef(cell):
     site = _name(cell.site, f"cell {name} site")
     nets = _pin_nets(cell)
 
-    drawn = {layer: _region(_box(r) for r in cell.rects if r.layer == layer)
+    drawn = {layer: [_box(r) for r in cell.rects if r.layer == layer]
              for layer in OBS_LAYERS}
     _check_pins_on_metal(cell, nets, drawn)
 
@@ -145,13 +137,15 @@ def macro_lef(cell):
         lines += ["    END", f"  END {net}"]
 
     # obstructions
-    pinned = {layer: _region(box for entry in nets.values()
-                             for shape_layer, box in entry["shapes"]
-                             if shape_layer == layer)
+    pinned = {layer: [box for entry in nets.values()
+                      for shape_layer, box in entry["shapes"]
+                      if shape_layer == layer]
               for layer in OBS_LAYERS}
     blocks = []
     for layer in OBS_LAYERS:
-        boxes = merged_boxes(drawn[layer] - pinned[layer])
+        if not drawn[layer]:
+            continue
+        boxes = difference(drawn[layer], pinned[layer])
         if boxes:
             blocks.append(f"    LAYER {layer} ;")
             blocks += [f"      {_rect(box)}" for box in boxes]

@@ -187,6 +187,25 @@ def test_pin_flush_with_metal_passes_and_one_nm_past_fails():
         cell_lef(past)
 
 
+def test_pin_past_the_metal_names_the_area_outside():
+    past = small_cell()
+    past.pins[0] = replace(past.pins[0], rect=Rect("Metal1", 170, 1190, 340, 1600))
+    with pytest.raises(ValueError, match=r"pin A: .* by 5700 nm2$"):
+        cell_lef(past)
+
+
+def test_pin_on_a_layer_with_no_drawn_metal_fails_whole():
+    cell = small_cell(rects=[r for r in small_cell().rects if r.layer != "Metal2"])
+    with pytest.raises(ValueError, match=r"pin Y: Metal2 pin .* by 66000 nm2$"):
+        cell_lef(cell)
+
+
+def test_obs_layers_without_metal_are_left_out():
+    text = cell_lef(tap_cell())
+    assert "    LAYER Metal1 ;" in text.split("  OBS\n")[1]
+    assert "LAYER Via1" not in text and "LAYER Metal2" not in text
+
+
 # ==============================================================================
 # Numbers
 # ==============================================================================
