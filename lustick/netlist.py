@@ -156,21 +156,46 @@ def parse_device(tokens: list) -> Device:
     )
 
 
+def is_pininfo(line: str) -> bool:
+    tokens = line.split()
+    return bool(tokens) and tokens[0].upper() == "*.PININFO"
+
+
+def spice_statements(text: str, origin: str, pininfo: bool = True) -> tuple[list, int]:
+    # A + line is joined to the last statement with one space, and blank and
+    # * lines in between are passed over, as ngspice does (inpcom.c,
+    # inp_stitch_continuation_lines). ngspice takes *.PININFO for a comment,
+    # but it is a statement here, so a + line after it continues the pin list.
+    statements = []
+    number = 0
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or (line.startswith("*") and not (pininfo and is_pininfo(line))):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise NetlistError(f"{origin}:{number}: continuation line with no statement before it")
+            start, joined = statements[-1]
+            statements[-1] = (start, f"{joined} {line[1:].strip()}".rstrip())
+            continue
+        statements.append((number, line))
+    return statements, max(number, 1)
+
+
 def parse_spice(text: str, origin: str) -> Netlist:
     cell = None
     ports = []
     directions = None
     devices = {}
     ended = False
-    number = 0
+    statements, last = spice_statements(text, origin)
 
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
+    # Errors name the line where the statement starts, also when the fault
+    # lies on one of its + lines.
+    for number, line in statements:
         tokens = line.split()
-        keyword = tokens[0].upper() if tokens else ""
+        keyword = tokens[0].upper()
         try:
-            if not line or (line.startswith("*") and keyword != "*.PININFO"):
-                continue
             if ended:
                 raise NetlistError("text after .ENDS")
 
@@ -224,7 +249,6 @@ def parse_spice(text: str, origin: str) -> Netlist:
         except NetlistError as error:
             raise NetlistError(f"{origin}:{number}: {error}") from None
 
-    last = max(number, 1)
     if cell is None:
         raise NetlistError(f"{origin}:{last}: no .SUBCKT in the file")
     if not ended:
@@ -245,25 +269,50 @@ def read_spice(path) -> Netlist:
 # ==============================================================================
 
 # Runs in the Hdl21 venv with -I. The cell's own prints are sent to stderr to
-# keep stdout for the JSON answer.
+# keep stdout for the JSON answer. A failure is answered on stdout as well,
+# with the file and line taken from the exception itself (the deepest frame in
+# the cell source, or the place a SyntaxError names) rather than scraped from
+# the traceback text.
 DRIVER = """
-import contextlib, importlib.util, io, json, sys
+import contextlib, importlib.util, io, json, os, sys, traceback
 
 sys.dont_write_bytecode = True
-import hdl21 as h
-
 source, cell = sys.argv[1:3]
 answer = sys.stdout
-with contextlib.redirect_stdout(sys.stderr):
-    spec = importlib.util.spec_from_file_location(cell, source)
-    namespace = importlib.util.module_from_spec(spec)
-    sys.modules[cell] = namespace
-    spec.loader.exec_module(namespace)
-    module = getattr(namespace, cell, None)
-    if not isinstance(module, h.Module):
-        sys.exit(f"{source} defines no Hdl21 module named {cell}")
-    spice = io.StringIO()
-    h.netlist(module, spice, fmt="spice")
+
+
+def place(error):
+    if isinstance(error, SyntaxError):
+        return error.filename, error.lineno
+    line = None
+    for frame in traceback.extract_tb(error.__traceback__):
+        if os.path.realpath(frame.filename) == os.path.realpath(source):
+            line = frame.lineno
+    return (source, line) if line else (None, None)
+
+
+def fail(file, line, error):
+    file = os.path.realpath(file) if file else None
+    json.dump({"failure": {"file": file, "line": line, "error": " ".join(error.split())}}, answer)
+    sys.exit(1)
+
+
+try:
+    with contextlib.redirect_stdout(sys.stderr):
+        import hdl21 as h
+        spec = importlib.util.spec_from_file_location(cell, source)
+        namespace = importlib.util.module_from_spec(spec)
+        sys.modules[cell] = namespace
+        spec.loader.exec_module(namespace)
+        module = getattr(namespace, cell, None)
+        if not isinstance(module, h.Module):
+            fail(source, None, f"defines no Hdl21 module named {cell}")
+        spice = io.StringIO()
+        h.netlist(module, spice, fmt="spice")
+except Exception as error:
+    message = error.msg if isinstance(error, SyntaxError) else str(error)
+    fail(*place(error), f"{type(error).__name__}: {message}")
+
 ports = [[name, signal.direction.name.lower(), signal.width] for name, signal in module.ports.items()]
 json.dump({"module": module.name, "ports": ports, "spice": spice.getvalue()}, answer)
 """
@@ -291,34 +340,43 @@ def run_hdl21(source: Path, cell: str) -> dict:
     except OSError as error:
         raise NetlistError(f"cannot run Hdl21 interpreter {python} ({error})") from None
 
+    try:
+        answer = json.loads(result.stdout)
+    except ValueError:
+        answer = None
+    if isinstance(answer, dict) and "failure" in answer:
+        raise NetlistError(hdl21_failure(answer["failure"]))
+
+    # no answer from the driver, such as a crash of the interpreter
     if result.returncode != 0:
         lines = [line for line in result.stderr.splitlines() if line.strip()]
         reason = lines[-1].strip() if lines else f"exit status {result.returncode}"
         raise NetlistError(f"Hdl21 failed: {reason}")
     try:
-        answer = json.loads(result.stdout)
         return {
             "module": str(answer["module"]),
             "ports":  list(answer["ports"]),
             "spice":  str(answer["spice"]),
         }
-    except (ValueError, KeyError, TypeError):
+    except (KeyError, TypeError):
         raise NetlistError("Hdl21 driver returned no readable answer") from None
 
 
+def hdl21_failure(failure) -> str:
+    try:
+        file, line, error = failure["file"], failure["line"], str(failure["error"])
+    except (KeyError, TypeError):
+        return "Hdl21 driver returned no readable answer"
+    if not file:
+        return f"Hdl21 failed: {error}"
+    if not line:
+        return f"{source_label(Path(file))}: {error}"
+    return f"{source_label(Path(file))}:{line}: {error}"
+
+
 def hdl21_statements(text: str) -> list:
-    statements = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise NetlistError("Hdl21 netlist starts with a continuation line")
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
-    return statements
+    statements, _ = spice_statements(text, "Hdl21 netlist", pininfo=False)
+    return [line for _, line in statements]
 
 
 def hdl21_device(statement: str) -> Device:

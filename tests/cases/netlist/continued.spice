@@ -1,0 +1,13 @@
+* lustick_case_inv: inv.spice with statements continued on + lines
+.SUBCKT lustick_case_inv A Y
++ VDD VSS
+*.PININFO A:I Y:O
++ VDD:B VSS:B
+Xmn Y A VSS VSS sg13_lv_nmos
++ w=0.7u l=0.13u ng=1 m=1
+Xmp Y A VDD VDD
+* comment and blank line inside the statement
+
+  + sg13_lv_pmos w=1.4u
++ l=0.13u ng=2 m=1
+.ENDS
