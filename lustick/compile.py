@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from lustick.geometry import Cell, Gap, Pin, Rect
 from lustick.stick import Stick, StickError
@@ -19,6 +20,7 @@ TRACKS       = range(1, 8)
 CLK_TRACK    = 4
 PAD_TRACK_N  = 3
 PAD_TRACK_P  = 5
+RAIL_WIDTH   = 280
 
 RAILS = {"n": "VSS", "p": "VDD"}
 MODEL_ROW = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
@@ -26,6 +28,17 @@ MODEL_ROW = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 class CompileError(StickError):
     pass
+
+
+def snap(value, grid, up=True):
+    """VALUE moved onto the drawing grid, up or down."""
+    return -(-value // grid) * grid if up else value // grid * grid
+
+
+def halves(length, grid):
+    """Left and right offsets of a shape LENGTH wide about a column on the grid."""
+    left = snap(length // 2, grid, up=False)
+    return -left, length - left
 
 
 @dataclass(frozen=True)
@@ -47,10 +60,14 @@ class Template:
 
 def template(rules) -> Template:
     r = rules.dbu
+    grid = r("grid")
     pad_half = r("Cnt.a") // 2 + r("Cnt.d")
 
-    # Rails stay narrower than the M1.e width so that the first track keeps M1.b.
-    rail_half = min(TRACK_PITCH - r("M1.a") // 2 - r("M1.b"), r("M1.e_w") // 2 - 10)
+    # Rails must not be wider than M1.e_w, or the first track would need M1.e.
+    rail_half = RAIL_WIDTH // 2
+    if RAIL_WIDTH > r("M1.e_w") or rail_half + r("M1.b") > TRACK_PITCH - r("M1.a") // 2 or rail_half % grid:
+        raise CompileError(f"template: a {RAIL_WIDTH} nm rail does not fit M1.e_w = {r('M1.e_w')} nm, "
+                           f"M1.b = {r('M1.b')} nm to the first track and the {grid} nm grid")
     first_contact = rail_half + r("M1.b") + r("M1.c1")
     n_bottom = first_contact - r("Cnt.c")
 
@@ -65,14 +82,13 @@ def template(rules) -> Template:
         raise CompileError("template: P row does not mirror the N row")
 
     # well and implant edge midway between the rows
-    well_y = (n_top + p_bottom) // 2 // 5 * 5
+    well_y = snap((n_top + p_bottom) // 2, grid, up=False)
     low = max(n_top + r("NW.d"), n_top + r("pSD.j"))
     high = min(p_bottom - r("NW.c"), p_bottom - r("pSD.i"))
     if not low <= well_y <= high:
         raise CompileError(f"template: no room for the NWell edge between {low} and {high} nm")
 
-    band = max(r(rule) for rule in ("Act.b", "Gat.b", "Cnt.b", "M1.b", "V1.b", "M2.b")) // 2
-    band = -(-band // 10) * 10
+    band = snap(max(r(rule) for rule in ("Act.b", "Gat.b", "Cnt.b", "M1.b", "V1.b", "M2.b")) // 2, grid)
     return Template(
         rail_half=rail_half, n_bottom=n_bottom, n_top=n_top, p_bottom=p_bottom, p_top=p_top,
         pad_n=pad_n, pad_p=pad_p, well_y=well_y, band=band,
@@ -152,7 +168,7 @@ class Chain:
 # stick diagram to columns
 # ------------------------------------------------------------------------------
 
-def _check_devices(stick: Stick, netlist):
+def _check_devices(stick: Stick, netlist, rules):
     seen = {}
     for row in ("p", "n"):
         for slot in stick.slots[row]:
@@ -170,6 +186,7 @@ def _check_devices(stick: Stick, netlist):
             raise StickError(f"{stick.where(stick.cell_line)}: {name}: device of {netlist.cell} missing from the stick diagram")
         if len(slots) != device.ng:
             raise StickError(f"{stick.where(slots[0].line)}: {name}: {len(slots)} fingers drawn, the netlist has ng={device.ng}")
+        _check_size(f"{stick.where(slots[0].line)}: {name}", device, rules)
     if "CLK" in netlist.ports and not any(
             (t.net, t.layer, t.index) == ("CLK", "metal1", CLK_TRACK) for t in stick.tracks):
         raise StickError(f"{stick.where(stick.cell_line)}: CLK must lie on metal1 track {CLK_TRACK}, "
@@ -179,6 +196,29 @@ def _check_devices(stick: Stick, netlist):
             raise StickError(f"{stick.where(track.line)}: {track.net}: no such net in {netlist.cell}")
         if track.index not in TRACKS:
             raise StickError(f"{stick.where(track.line)}: track {track.index} is not an inner track")
+
+
+def _check_size(where, device, rules):
+    r = rules.dbu
+    grid = r("grid")
+    t = template(rules)
+    width, length = round(device.w * 1000), round(device.l * 1000)
+
+    if device.m != 1:
+        raise CompileError(f"{where}: m={device.m}, but only m=1 is drawn; give the fingers as ng")
+    if width % device.ng or width // device.ng % grid:
+        raise CompileError(f"{where}: finger width w/ng = {width / device.ng:g} nm is off the {grid} nm grid")
+    finger = width // device.ng
+    contact = r("Cnt.a") + 2 * r("Cnt.c")
+    if finger < contact:
+        raise CompileError(f"{where}: finger width {finger} nm is below Cnt.a + 2 x Cnt.c = {contact} nm, "
+                           f"so no diffusion contact fits")
+    if finger > t.n_top - t.n_bottom:
+        raise CompileError(f"{where}: finger width {finger} nm exceeds the row's {t.n_top - t.n_bottom} nm")
+    if length < r("Gat.a"):
+        raise CompileError(f"{where}: gate length {length} nm is below Gat.a = {r('Gat.a')} nm")
+    if length % grid:
+        raise CompileError(f"{where}: gate length {length} nm is not a whole number of {grid} nm grid steps")
 
 
 def _net_known(netlist, net):
@@ -239,14 +279,12 @@ def _orient(stick, row, run, netlist, rules):
         raise StickError(f"{stick.where(slot.line)}: {left} {slot.device}: shared diffusion joins "
                          f"{net} to {device.s}/{device.d}")
 
-    widths = {round(device.w / device.ng * 1000) for _, device in devices}
+    widths = {round(device.w * 1000) // device.ng for _, device in devices}
     if len(widths) != 1:
-        raise StickError(f"{stick.where(run[0][1].line)}: devices sharing diffusion must have one finger width, "
-                         f"found {sorted(widths)} nm")
+        names = " ".join(dict.fromkeys(device.name for _, device in devices))
+        raise StickError(f"{stick.where(run[0][1].line)}: {names}: devices sharing diffusion must have one "
+                         f"finger width, found {sorted(widths)} nm")
     width = widths.pop()
-    grid = rules.dbu("grid")
-    if width % grid:
-        raise StickError(f"{stick.where(run[0][1].line)}: finger width {width} nm is off the {grid} nm grid")
     return Chain(row=row, devices=devices, nets=options[0], width=width, options=options)
 
 
@@ -255,7 +293,7 @@ def _contact_stack(y0, y1, r):
     size, space = r("Cnt.a"), r("Cnt.b")
     count = max(1, (y1 - y0 - 2 * r("Cnt.c") + space) // (size + space))
     stack = count * size + (count - 1) * space
-    return (y0 + y1 - stack) // 2 // 5 * 5, count, stack
+    return snap((y0 + y1 - stack) // 2, r("grid"), up=False), count, stack
 
 
 def _terminal_count(netlist, chains):
@@ -369,10 +407,6 @@ class Compiler:
         r = self.r
         for index, chain in enumerate(chains):
             y0, y1 = self.row_span(chain.row, chain.width)
-            max_width = self.t.n_top - self.t.n_bottom
-            if chain.width > max_width:
-                raise StickError(f"{self.stick.where(self.stick.cell_line)}: finger width {chain.width} nm "
-                                 f"exceeds the row's {max_width} nm")
             edge = r("Cnt.a") // 2 + r("Cnt.c")
             self.add(Shape("Activ", chain.nets[0], y0, y1, chain.columns[0], -edge,
                            chain.columns[-1], edge, owner=index))
@@ -413,19 +447,19 @@ class Compiler:
         joined = len(devices) == 2 and devices["p"].g == devices["n"].g
 
         for row, device in devices.items():
-            width = round(device.w / device.ng * 1000)
+            width = round(device.w * 1000) // device.ng
             y0, y1 = self.row_span(row, width)
             pad = self.pad_position(row, device.g, joined)
-            length = round(device.l * 1000)
+            left, right = halves(round(device.l * 1000), r("grid"))
             if row == "n":
                 bottom, top = y0 - r("Gat.c"), pad
             else:
                 bottom, top = pad, y1 + r("Gat.c")
             chain = next(i for i, ch in enumerate(chains) if ch.row == row and c > ch.columns[0] and c < ch.columns[-1])
-            self.add(_column_shape("GatPoly", device.g, c, length // 2, bottom, top, owner=chain, tag="gate"))
+            self.add(Shape("GatPoly", device.g, bottom, top, c, left, c, right, owner=chain, tag="gate"))
             if joined and row == "n":
                 continue
-            self.draw_pad(c, device.g, pad, max(length // 2, pad_half), chain)
+            self.draw_pad(c, device.g, pad, (min(left, -pad_half), max(right, pad_half)), chain)
 
     def pad_position(self, row, net, joined):
         t = self.t
@@ -437,10 +471,10 @@ class Compiler:
             return t.pad_n
         return t.pad_n if row == "n" else t.pad_p
 
-    def draw_pad(self, c, net, y, half, chain):
+    def draw_pad(self, c, net, y, span, chain):
         r = self.r
         pad_half = r("Cnt.a") // 2 + r("Cnt.d")
-        self.add(_column_shape("GatPoly", net, c, half, y - pad_half, y + pad_half, owner=chain, tag="pad"))
+        self.add(Shape("GatPoly", net, y - pad_half, y + pad_half, c, span[0], c, span[1], owner=chain, tag="pad"))
         self.add(_column_shape("Cont", net, c, r("Cnt.a") // 2, y - r("Cnt.a") // 2, y + r("Cnt.a") // 2,
                                tag="poly"))
         metal = self.add(_column_shape("Metal1", net, c, r("Cnt.a") // 2 + r("M1.c1"),
@@ -653,14 +687,14 @@ class Compiler:
                     best, why = x[i] + value, (i, rule, layers, value)
                 elif x[i] + value == best and why is None:
                     why = (i, rule, layers, value)
-            x[j] = -(-best // 5) * 5
+            x[j] = snap(best, r("grid"))
             binding[j] = why
         return x, binding
 
     # ---- output -------------------------------------------------------------
 
     def compile(self) -> Cell:
-        _check_devices(self.stick, self.netlist)
+        _check_devices(self.stick, self.netlist, self.rules)
         chains = _chains(self.stick, self.netlist, self.rules)
         self.columns = _columns(self.stick, self.netlist, chains)
         self.draw_devices(self.columns, chains)
@@ -682,8 +716,9 @@ class Compiler:
         for j, why in enumerate(binding):
             if why is not None:
                 i, rule, layers, value = why
-                cell.gaps.append(Gap(rule, layers, self.r(rule),
-                                     f"{self.columns[i].name}-{self.columns[j].name}"))
+                space = self.r(rule)
+                drawn = x[j] - x[i] - (value - space)
+                cell.gaps.append(Gap(rule, layers, space, drawn, f"{self.columns[i].name}-{self.columns[j].name}"))
         self.frame(cell)
         self.pins(cell)
         return cell
@@ -704,7 +739,7 @@ class Compiler:
                 area = _union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in group])
                 if area >= need:
                     continue
-                extra = -(-(need - area) // width // 5) * 5
+                extra = snap(-(-(need - area) // width), r("grid"))
                 low = min(s.y0 for s in group)
                 high = max(s.y1 for s in group)
                 # grow toward the row the piece sits in, else the other way
@@ -757,10 +792,11 @@ def compile_tap(stick, netlist, rules) -> Cell:
     cell = Cell(name=netlist.cell, width=width, height=HEIGHT, physical_only=True)
 
     # pSD of the common band, wide enough for pSD.a alone, and the n+ tie clear of it
-    strip = -(-max(r("pSD.a"), t.band + t.psd_ext) // 10) * 10 - t.psd_ext
+    grid = r("grid")
+    strip = snap(max(r("pSD.a"), t.band + t.psd_ext), grid) - t.psd_ext
     cell.rects.append(Rect("pSD", -t.psd_ext, t.well_y, strip, HEIGHT))
     cell.rects.append(Rect("pSD", width - strip, t.well_y, width + t.psd_ext, HEIGHT))
-    x0 = -(-(strip + r("pSD.d1")) // 10) * 10
+    x0 = snap(strip + r("pSD.d1"), grid)
     x1 = width - x0
 
     def tie(row, net):
@@ -806,6 +842,14 @@ def compile_cell(stick: Stick, netlist, rules) -> Cell:
 # command line
 # ------------------------------------------------------------------------------
 
+def gap_record(cell):
+    lines = [f"# {'rule':8} {'min_nm':>6} {'drawn_nm':>8} {'state':5} {'layers':16} columns"]
+    for gap in cell.gaps:
+        state = "min" if gap.at_minimum else "over"
+        lines.append(f"  {gap.rule:8} {gap.value:6d} {gap.drawn:8d} {state:5} {'/'.join(gap.layers):16} {gap.where}")
+    return "".join(line + "\n" for line in lines)
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -815,29 +859,50 @@ def main(argv=None):
     from lustick.netlist import NetlistError, read_spice
     from lustick.rules import RuleError, Rules
 
-    parser = argparse.ArgumentParser(prog="python -m lustick.compile")
-    parser.add_argument("stick")
-    parser.add_argument("netlist")
-    parser.add_argument("--rules", default="rules/sg13g2.json")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--lef")
-    parser.add_argument("--gaps", help="write the rule that set each drawn gap")
-    parser.add_argument("--writer", default="auto")
+    parser = argparse.ArgumentParser(prog="python -m lustick.compile",
+                                     description="Draw a cell from its stick diagram and schematic.")
+    parser.add_argument("stick", help="cells/NAME/NAME.stk")
+    parser.add_argument("netlist", help="build/netlist/NAME.spice")
+    parser.add_argument("--rules", default="rules/sg13g2.json", help="rule table")
+    parser.add_argument("--gds", required=True, help="layout to write")
+    parser.add_argument("--lef", help="abstract to write")
+    parser.add_argument("--gaps", help="record of the rule that placed each column")
+    parser.add_argument("--writer", default="auto", choices=("auto", "klayout", "gdstk"),
+                        help="GDS writer; auto takes klayout.db when it imports")
     args = parser.parse_args(argv)
+
+    # one output set, written whole or not at all
+    outputs = [Path(name) for name in (args.gds, args.lef, args.gaps) if name]
+    if len({path.resolve() for path in outputs}) != len(outputs):
+        print(f"lustick.compile: --gds, --lef and --gaps must name three different files", file=sys.stderr)
+        return 2
+
+    def discard():
+        for path in outputs:
+            path.unlink(missing_ok=True)
+
     try:
         cell = compile_cell(sticks.read(args.stick), read_spice(args.netlist), Rules.load(args.rules))
         for warning in cell.warnings:
             print(f"lustick.compile: {args.stick}: warning: {warning}", file=sys.stderr)
+        lef_text = f"# {cell.name}.lef: generated by lustick/compile.py from {args.stick}\n" + lef.cell_lef(cell)
         layout.write_gds(cell, args.gds, writer=args.writer)
         if args.lef:
-            note = f"# {cell.name}.lef: generated by lustick/compile.py from {args.stick}\n"
-            lef.write_lef(note + lef.cell_lef(cell), args.lef)
+            lef.write_lef(lef_text, args.lef)
         if args.gaps:
-            lines = [f"{gap.rule:8} {gap.value:5d} {'/'.join(gap.layers):16} {gap.where}" for gap in cell.gaps]
-            write_text(args.gaps, "".join(line + "\n" for line in lines))
-    except (StickError, NetlistError, RuleError, ValueError, OSError) as error:
+            write_text(args.gaps, gap_record(cell))
+    except (StickError, NetlistError, RuleError, ValueError) as error:
+        discard()
         print(f"lustick.compile: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        discard()
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"lustick.compile: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
+    except BaseException:
+        discard()
+        raise
     return 0
 
 

@@ -45,11 +45,16 @@ class Pin:
 
 @dataclass(frozen=True)
 class Gap:
-    """A drawn distance that a rule set exactly."""
+    """The spacing rule that placed a column, and the distance drawn under it."""
     rule: str
     layers: tuple
     value: int
+    drawn: int
     where: str
+
+    @property
+    def at_minimum(self):
+        return self.drawn == self.value
 
 
 @dataclass

@@ -80,6 +80,9 @@ def parse(text: str, path: str = "<stick>") -> Stick:
         elif keyword == "track":
             if len(rest) != 3 or rest[1] not in LAYERS or not rest[2].isdigit():
                 raise StickError(f"{path}:{number}: expected 'track NET metal1|metal2 INDEX'")
+            earlier = next((track for track in stick.tracks if track.net == rest[0]), None)
+            if earlier is not None:
+                raise StickError(f"{path}:{number}: {rest[0]}: second track line, the first is on line {earlier.line}")
             stick.tracks.append(Track(rest[0], rest[1], int(rest[2]), number))
         else:
             raise StickError(f"{path}:{number}: {keyword}: unknown statement")
@@ -97,7 +100,14 @@ def parse(text: str, path: str = "<stick>") -> Stick:
 def read(path) -> Stick:
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise StickError(f"{path}: cannot read: {error.strerror}") from None
+    if data.startswith(b"\xef\xbb\xbf"):
+        raise StickError(f"{path}: starts with a UTF-8 byte-order mark; save it without one")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise StickError(f"{path}:{line}: not UTF-8 text") from None
     return parse(text, str(path))

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -18,8 +19,9 @@ from lustick.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
-LIBRARY = ["lustick_tap", "lustick_dycml_buf_1"]
+LIBRARY = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
 PATCH = ROOT / "tests" / "faults" / "spacing_step.patch"
+BAND = ROOT / "tests" / "cases" / "band" / "reference.txt"
 
 
 @pytest.fixture(scope="module")
@@ -51,6 +53,31 @@ def region(cell, layer):
 
 
 # ------------------------------------------------------------------------------
+# cell list
+# ------------------------------------------------------------------------------
+
+def test_signoff_judges_every_cell():
+    configuration = tomllib.loads((ROOT / "signoff" / "lustick.toml").read_text())
+    assert sorted(configuration["library"]["cells"]) == LIBRARY
+
+
+def test_every_cell_has_its_sources():
+    for name in LIBRARY:
+        for suffix in (".py", ".stk"):
+            assert (ROOT / "cells" / name / f"{name}{suffix}").is_file(), (name, suffix)
+
+
+def test_make_checks_the_rules_before_it_compiles():
+    result = subprocess.run(["make", "-n", "-B", "build/gds/lustick_tap.gds"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    check = next(i for i, line in enumerate(lines) if "lustick.rules check" in line)
+    compile_ = next(i for i, line in enumerate(lines) if "lustick.compile" in line)
+    assert check < compile_
+
+
+# ------------------------------------------------------------------------------
 # template
 # ------------------------------------------------------------------------------
 
@@ -68,7 +95,9 @@ def test_outline_and_rails(cells, rules, name):
 
 def test_well_and_implant_edges_are_fixed(cells, rules):
     edge = template(rules).well_y
-    for name in ("lustick_dycml_buf_1", "inv", "nand"):
+    logic = [name for name in LIBRARY if not cells[name].physical_only]
+    assert logic
+    for name in logic + ["inv", "nand"]:
         for layer in ("NWell", "pSD"):
             assert region(cells[name], layer).bbox().bottom == edge, (name, layer)
 
@@ -109,14 +138,31 @@ def band(cell, rules, side):
     return {layer: (region(cell, layer) & db.Region(window)).transformed(shift).merged() for layer in layers}
 
 
+BAND_LAYERS = ("Metal1", "NWell", "pSD")
+
+
+def reference_band(path=BAND):
+    found = {layer: db.Region() for layer in BAND_LAYERS}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 5 or words[0] not in found or not all(re.fullmatch(r"-?\d+", w) for w in words[1:]):
+            raise ValueError(f"{path}:{number}: expected 'LAYER x0 y0 x1 y1' with LAYER one of {BAND_LAYERS}")
+        found[words[0]].insert(db.Box(*(int(word) for word in words[1:])))
+    if any(region.is_empty() for region in found.values()):
+        raise ValueError(f"{path}: a band layer has no shape")
+    return {layer: region.merged() for layer, region in found.items()}
+
+
 @pytest.mark.parametrize("name", LIBRARY + ["inv", "nand"])
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_edge_band_matches_the_buffer(cells, rules, name, side):
-    reference = band(cells["lustick_dycml_buf_1"], rules, "left")
+def test_edge_band_matches_the_reference(cells, rules, name, side):
+    reference = reference_band()
     found = band(cells[name], rules, side)
     held = {layer for layer, shapes in found.items() if not shapes.is_empty()}
-    assert held <= {"Metal1", "NWell", "pSD"}, held
-    for layer in ("Metal1", "NWell", "pSD"):
+    assert held <= set(BAND_LAYERS), held
+    for layer in BAND_LAYERS:
         assert (found[layer] ^ reference[layer]).is_empty(), (name, side, layer)
 
 
@@ -125,8 +171,24 @@ def test_band_check_sees_a_stray_shape(cells, rules):
     cell = cells["inv"]
     probe = type(cell)(cell.name, cell.width, cell.height, list(cell.rects))
     probe.rects.append(Rect("Metal1", 20, 1600, 180, 1760, "A"))
-    reference = band(cells["lustick_dycml_buf_1"], rules, "left")
-    assert not (band(probe, rules, "left")["Metal1"] ^ reference["Metal1"]).is_empty()
+    assert not (band(probe, rules, "left")["Metal1"] ^ reference_band()["Metal1"]).is_empty()
+
+
+def test_band_check_sees_a_shifted_well(cells, rules):
+    from lustick.geometry import Rect
+    cell = cells["inv"]
+    rects = [Rect(r.layer, r.x0, r.y0 + 5, r.x1, r.y1, r.net) if r.layer == "NWell" else r for r in cell.rects]
+    probe = type(cell)(cell.name, cell.width, cell.height, rects)
+    assert not (band(probe, rules, "left")["NWell"] ^ reference_band()["NWell"]).is_empty()
+
+
+@pytest.mark.parametrize("text", ["Metal1 0 -140 110\n", "Metal3 0 -140 110 140\n", "Metal1 0 -140 110 1x0\n",
+                                  "Metal1 0 -140 110 140\n"])
+def test_garbled_reference_band_fails(tmp_path, text):
+    path = tmp_path / "band.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="band.txt"):
+        reference_band(path)
 
 
 # ------------------------------------------------------------------------------
@@ -142,20 +204,33 @@ def patched_rule():
 def test_fault_rule_sets_a_drawn_gap(cells, rules):
     rule = patched_rule()
     multi_finger = [name for name in LIBRARY if cells[name].gaps]
-    assert multi_finger == ["lustick_dycml_buf_1"]
+    assert "lustick_dycml_buf_1" in multi_finger
     for name in multi_finger:
-        gaps = [gap for gap in cells[name].gaps if gap.rule == rule]
-        assert gaps, f"{rule} sets no drawn gap in {name}"
-        assert all(gap.value == rules.dbu(rule) for gap in gaps)
+        at_minimum = [gap for gap in cells[name].gaps if gap.rule == rule and gap.drawn == rules.dbu(rule)]
+        assert at_minimum, f"{rule} sets no gap drawn at its minimum in {name}"
+
+
+def contact_to_gate(cell, limit):
+    """Horizontal distances below LIMIT from a diffusion contact to a gate, measured on the drawn shapes."""
+    contacts = region(cell, "Cont") & region(cell, "Activ")
+    pairs = contacts.separation_check(region(cell, "GatPoly"), limit, False, db.Metrics.Projection)
+    return sorted(pair.distance() for pair in pairs.each())
 
 
 def test_recorded_cnt_f_is_drawn_at_exactly_its_minimum(cells, rules):
     cell = cells["lustick_dycml_buf_1"]
-    contacts = region(cell, "Cont") & region(cell, "Activ")
-    poly = region(cell, "GatPoly")
     value = rules.dbu("Cnt.f")
-    assert contacts.separation_check(poly, value).is_empty()
-    assert not contacts.separation_check(poly, value + 5).is_empty()
+    measured = contact_to_gate(cell, value + 5)
+    assert measured and min(measured) == value
+    assert not contact_to_gate(cell, value)
+
+
+def test_gap_record_agrees_with_the_drawing(cells, rules):
+    cell = cells["lustick_dycml_buf_1"]
+    recorded = sorted(gap.drawn for gap in cell.gaps if gap.rule == "Cnt.f")
+    measured = contact_to_gate(cell, rules.dbu("Cnt.f") + 200)
+    assert recorded and recorded[0] == measured[0]
+    assert len([d for d in recorded if d == recorded[0]]) <= len([d for d in measured if d == measured[0]])
 
 
 def test_fault_patch_applies_to_a_copy(tmp_path):
@@ -197,17 +272,22 @@ def placed(rules, shapes):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_placement_takes_the_larger_spacing(rules, order):
-    # column 2 is held off column 0 by Metal2 (0.21 um) and column 1 by Metal1 (0.18 um)
+@pytest.mark.parametrize("push, rule", [(0, "M2.b"), (100, "M1.b")])
+def test_placement_takes_the_larger_spacing(rules, order, push, rule):
+    # column 2 is held off column 0 by Metal2 (0.21 um) and column 1 by Metal1 (0.18 um);
+    # a wide piece in column 1 pushes it right until Metal1 binds
     shapes = [Shape("Metal2", "a", 0, 200, 0, -100, 0, 100),
-              Shape("Metal1", "b", 0, 200, 1, -80, 1, 80),
+              Shape("Metal1", "b", 0, 200, 1, -80, 1, 80 + push),
               Shape("Metal2", "c", 0, 200, 2, -100, 2, 100),
               Shape("Metal1", "d", 0, 200, 2, -80, 2, 80)]
     if order:
         shapes.reverse()
     x, binding = placed(rules, shapes)
-    assert x[2] == max(x[0] + 100 + 210 + 100, x[1] + 80 + 180 + 80)
-    assert binding[2][1] in ("M2.b", "M1.b")
+    band = template(rules).band
+    assert x[0] == x[1] == band + 100
+    assert x[2] == {"M2.b": x[0] + 100 + 210 + 100, "M1.b": x[1] + 80 + push + 180 + 80}[rule]
+    assert x[2] > {"M2.b": x[1] + 80 + push + 180 + 80, "M1.b": x[0] + 100 + 210 + 100}[rule]
+    assert binding[2][1] == rule
 
 
 def grown(rules, height):

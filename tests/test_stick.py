@@ -2,6 +2,7 @@
 # tests/test_stick.py : stick reader and the compiler's refusals
 # ==============================================================================
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 
 from lustick import stick
 from lustick.compile import Compiler, Shape, compile_cell
-from lustick.netlist import read_spice
+from lustick.netlist import parse_spice, read_spice
 from lustick.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,14 +125,89 @@ def test_unreachable_track(rules):
 # limits
 # ------------------------------------------------------------------------------
 
+def inverter(**sizes):
+    """The inv case with mn given other sizes, such as w="0.295u"."""
+    text = (CASES / "inv.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xmn "))
+    changed = line
+    for key, value in sizes.items():
+        changed = re.sub(rf" {key}=\S+", f" {key}={value}", changed)
+    return parse_spice(text.replace(line, changed), "inv.spice")
+
+
+def drawn(cell, layer, net=None):
+    return [rect for rect in cell.rects if rect.layer == layer and (net is None or rect.net == net)]
+
+
+def n_active(cell):
+    return [rect for rect in drawn(cell, "Activ") if rect.y1 < 1680]
+
+
 def test_finger_width_at_the_row_limit(rules):
     cell = compile_cell(stick.read(CASES / "inv.stk"), read_spice(CASES / "inv_720.spice"), rules)
-    assert cell.width % 480 == 0
+    heights = {rect.y1 - rect.y0 for rect in drawn(cell, "Activ")}
+    assert heights == {720}
 
 
 def test_finger_width_past_the_row_limit(rules):
-    with pytest.raises(stick.StickError, match="finger width 725 nm exceeds the row's 720 nm"):
+    with pytest.raises(stick.StickError, match=r"inv\.stk:3: mp: finger width 725 nm exceeds the row's 720 nm"):
         compile_cell(stick.read(CASES / "inv.stk"), read_spice(CASES / "inv_725.spice"), rules)
+
+
+def test_finger_just_wide_enough_for_a_contact(rules):
+    cell = compile_cell(stick.read(CASES / "inv.stk"), inverter(w="0.3u"), rules)
+    (active,) = n_active(cell)
+    assert active.y1 - active.y0 == rules.dbu("Cnt.a") + 2 * rules.dbu("Cnt.c") == 300
+    contacts = [rect for rect in drawn(cell, "Cont") if active.y0 <= rect.y0 and rect.y1 <= active.y1
+                and active.x0 <= rect.x0 and rect.x1 <= active.x1]
+    assert contacts
+    for contact in contacts:
+        assert contact.y0 - active.y0 >= rules.dbu("Cnt.c") and active.y1 - contact.y1 >= rules.dbu("Cnt.c")
+
+
+def test_finger_too_narrow_for_a_contact(rules):
+    with pytest.raises(stick.StickError,
+                       match=r"inv\.stk:4: mn: finger width 295 nm is below Cnt\.a \+ 2 x Cnt\.c = 300 nm"):
+        compile_cell(stick.read(CASES / "inv.stk"), inverter(w="0.295u"), rules)
+
+
+@pytest.mark.parametrize("length", ["0.13u", "0.135u"])
+def test_gate_length_drawn_whole_and_on_the_grid(rules, length):
+    cell = compile_cell(stick.read(CASES / "inv.stk"), inverter(l=length), rules)
+    (active,) = n_active(cell)
+    gates = [rect for rect in drawn(cell, "GatPoly") if rect.y0 < active.y0 and rect.y1 > active.y1]
+    assert len(gates) == 1
+    (gate,) = gates
+    assert gate.x1 - gate.x0 == round(float(length[:-1]) * 1000)
+    assert gate.x0 % rules.dbu("grid") == 0 and gate.x1 % rules.dbu("grid") == 0
+
+
+@pytest.mark.parametrize("sizes, message", [
+    (dict(l="0.125u"), r"inv\.stk:4: mn: gate length 125 nm is below Gat\.a = 130 nm"),
+    (dict(l="0.133u"), r"inv\.stk:4: mn: gate length 133 nm is not a whole number of 5 nm grid steps"),
+    (dict(l="0.132u"), r"inv\.stk:4: mn: gate length 132 nm is not a whole number of 5 nm grid steps"),
+    (dict(w="0.702u"), r"inv\.stk:4: mn: finger width w/ng = 702 nm is off the 5 nm grid"),
+    (dict(m="2"), r"inv\.stk:4: mn: m=2, but only m=1 is drawn"),
+])
+def test_device_refusals(rules, sizes, message):
+    with pytest.raises(stick.StickError, match=message):
+        compile_cell(stick.read(CASES / "inv.stk"), inverter(**sizes), rules)
+
+
+def test_second_track_line_for_one_net():
+    with pytest.raises(stick.StickError, match=r"^twice.stk:4: Y: second track line, the first is on line 3"):
+        stick.parse("cell inv\np mp\ntrack Y metal2 5\ntrack Y metal1 6\n", "twice.stk")
+
+
+@pytest.mark.parametrize("data, message", [
+    (b"\xef\xbb\xbfcell inv\np mp\nn mn\n", r"bom\.stk: starts with a UTF-8 byte-order mark"),
+    (b"cell inv\np mp\nn m\xe9n\n", r"bom\.stk:3: not UTF-8 text"),
+])
+def test_stick_file_encoding(tmp_path, data, message):
+    path = tmp_path / "bom.stk"
+    path.write_bytes(data)
+    with pytest.raises(stick.StickError, match=message):
+        stick.read(path)
 
 
 def test_open_net_is_drawn_and_reported(rules):
@@ -166,3 +242,58 @@ def test_cli_failure_leaves_no_files(tmp_path):
     assert not gds.exists() and not lef.exists()
     assert set(p.name for p in tmp_path.iterdir()) == {"bad.stk", "buf.spice"}
 
+
+
+@pytest.fixture(scope="module")
+def buffer_spice(tmp_path_factory):
+    netlist = tmp_path_factory.mktemp("spice") / "buf.spice"
+    subprocess.run([sys.executable, "-m", "lustick.netlist", str(BUFFER.with_suffix(".py")), "-o", str(netlist)],
+                   cwd=ROOT, check=True)
+    return netlist
+
+
+def compile_command(stick_path, netlist, **outputs):
+    command = [sys.executable, "-m", "lustick.compile", str(stick_path), str(netlist)]
+    for option, path in outputs.items():
+        command += [f"--{option}", str(path)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_failed_compile_removes_an_earlier_output_set(tmp_path, buffer_spice):
+    outputs = {"gds": tmp_path / "out.gds", "lef": tmp_path / "out.lef", "gaps": tmp_path / "out.txt"}
+    assert compile_command(BUFFER, buffer_spice, **outputs).returncode == 0
+    assert all(path.stat().st_size > 0 for path in outputs.values())
+
+    bad = tmp_path / "bad.stk"
+    bad.write_text(BUFFER.read_text().replace("m5  m6", "m5  m9", 1))
+    result = compile_command(bad, buffer_spice, **outputs)
+    assert result.returncode == 1 and "m9: no such device" in result.stderr
+    assert not any(path.exists() for path in outputs.values())
+
+
+def test_failed_lef_write_removes_the_fresh_gds(tmp_path, buffer_spice):
+    gds, lef = tmp_path / "out.gds", tmp_path / "absent" / "out.lef"
+    result = compile_command(BUFFER, buffer_spice, gds=gds, lef=lef)
+    assert result.returncode == 1
+    assert f"{lef}: No such file or directory" in result.stderr
+    assert ".tmp" not in result.stderr
+    assert not gds.exists()
+
+
+def test_error_names_the_real_output_path(tmp_path, buffer_spice):
+    gds = tmp_path / "absent" / "out.gds"
+    result = compile_command(BUFFER, buffer_spice, gds=gds)
+    assert result.returncode == 1
+    assert f"lustick.compile: {gds}: No such file or directory" in result.stderr
+    assert ".tmp" not in result.stderr
+
+
+@pytest.mark.parametrize("option", ["lef", "gaps"])
+def test_output_equal_to_the_gds_is_refused(tmp_path, buffer_spice, option):
+    gds = tmp_path / "out.gds"
+    gds.write_text("earlier run\n")
+    same = tmp_path / "." / "out.gds"
+    result = compile_command(BUFFER, buffer_spice, **{"gds": gds, option: same})
+    assert result.returncode == 2
+    assert "must name three different files" in result.stderr
+    assert gds.read_text() == "earlier run\n"
