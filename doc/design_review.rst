@@ -6,8 +6,9 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 4, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
-original and pex checks of the signoff run of issue 4.
+of issue 9, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
+original and pex checks of the signoff run of issue 9. Section 3 holds the findings of the first review of those
+cells that issue 9 repairs.
 
 1. Findings of the design review
 ================================
@@ -52,7 +53,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - Lowering a spacing that has slack, such as M1.b where the drawn gap is 0.26 um, leaves DRC clean.
      - medium
      - The fault lowers by one 5 nm step a space drawn at its minimum. Every finger has a contact on both sides, so Cnt.f (0.11 um) sets each finger gap and Gat.b never binds. The patch therefore lowers Cnt.f. ``python -m lustick.compile ... --gaps`` writes the rule that set each drawn gap.
-     - ``tests/test_compile.py`` checks from that record that Cnt.f sets a drawn gap in every cell with a multi-finger device. In the fault run of the signoff run of issue 4, ``spacing_step`` was caught by drc with 48 Cnt.f errors in ``lustick_dycml_buf_1``.
+     - ``tests/test_compile.py`` checks from that record that Cnt.f places at least one column at exactly its minimum in the buffer, measures the smallest contact-to-gate distance on the drawn shapes (0.11 um, none below), and holds the recorded distances to that measurement. In the fault run of the signoff run of issue 9, ``spacing_step`` was caught by drc with 48 Cnt.f errors in ``lustick_dycml_buf_1``.
    * - R7
      - The tap's implants are the inverse of a logic cell's, Metal2 pins at offset 0 fall on cell sides, and an NMOS C1 is in depletion when evaluation starts.
      - medium
@@ -77,7 +78,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - 22 row cells give 990 side pairs, and an ordinary signoff run lays 500 junctions.
      - medium
      - Every row cell has the same edge band of 0.11 um, half the Via1 space V1.b, holding only the Metal1 rails, NWell and pSD. A test compares each cell's bands with the reference (section 3).
-     - The signoff run of issue 4 laid 10 side-by-side junctions in 5 rows without a violation. Two row cells have only 4 sides, so the 990-pair argument is not reached yet. The band test in ``tests/test_compile.py`` stands for the later cells.
+     - The signoff run of issue 4 laid 10 side-by-side junctions in 5 rows without a violation. Two row cells have only 4 sides, so the 990-pair argument is not reached yet. ``tests/test_compile.py`` compares both bands of every cell in ``cells/`` with the stored reference band in ``tests/cases/band/reference.txt``, so a later cell is held to it as soon as its folder exists.
 
 2. Cases of issue 3
 ===================
@@ -114,3 +115,29 @@ issue 5, which builds the buffer's benches, except case 3, which needs a CPL cel
      - high
      - C1 is sized for the output's Liberty ``max_capacitance`` and the benches run at it (sections 5.1 and 7).
      - The buffer's C1 is sized by hand for a load of about 8 fF. Not simulated yet (``brief:issue3:case4``): ``lustick:spec:buf_swing`` and ``lustick:liberty``.
+
+3. Findings of the first review of the landed cells
+===================================================
+
+The first landing was read beside LibreCell and gdsfactory's IHP package and tried with bad inputs. The two
+findings on the compiler are listed below, with the tests that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - A finger narrower than Cnt.a + 2 x Cnt.c, a gate of 0.1 um or of 0.133 um, ``m=2``, a second ``track`` line for one net and a zero or negative rule value each compiled and exited 0.
+     - medium
+     - Each is refused with the stick file, line, device and rule with both values. A gate length on the grid is drawn whole with both edges on the grid. ``make`` checks the table against the deck before any compile, and a table with a value at or below zero is refused on load. ``M1.c``, the one rule that the deck sets to 0, is not used and was dropped from the table.
+     - ``tests/test_stick.py``: ``test_finger_just_wide_enough_for_a_contact`` (0.30 um) and ``test_finger_too_narrow_for_a_contact`` (0.295 um), ``test_gate_length_drawn_whole_and_on_the_grid`` (0.13 and 0.135 um), ``test_device_refusals`` (0.125, 0.132 and 0.133 um, a 0.702 um finger, ``m=2``), ``test_second_track_line_for_one_net``, ``test_finger_width_at_the_row_limit`` and ``test_finger_width_past_the_row_limit`` (0.72 and 0.725 um). ``tests/test_rules.py``: ``test_load_needs_positive_values`` (0.005, 0 and -0.005 um), ``test_zero_in_deck_fails_write``, ``test_compile_refuses_a_table_the_check_rejects``. ``tests/test_compile.py``: ``test_make_checks_the_rules_before_it_compiles``.
+   * - H5
+     - A failed compile left the GDS, LEF and gap record of an earlier run in place, and under make the old GDS stayed.
+     - medium
+     - The compiler writes the three as one set and removes all three when any step fails. Outputs that name the same file are refused, and a write error names the output, never its temporary file.
+     - ``tests/test_stick.py``: ``test_failed_compile_removes_an_earlier_output_set``, ``test_failed_lef_write_removes_the_fresh_gds``, ``test_error_names_the_real_output_path``, ``test_output_equal_to_the_gds_is_refused``.

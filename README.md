@@ -12,13 +12,38 @@ Two commands build and check everything, run from the repository root.
 
 | command | does |
 | --- | --- |
-| `make` | builds every view of every cell: schematic SPICE, GDS, LEF, the site LEF and the committed copies in `lef/` |
+| `make` | checks the rule table against the kit deck, then builds every view of every cell: schematic SPICE, GDS, LEF, the site LEF and the committed copies in `lef/` |
 | `make test` | runs the unit tests, then `signoff run signoff/lustick.toml` |
 
-`make` expects the two Python environments that `.ci/run` creates: `.venv` (from `requirements.txt`) and
-`.venv-hdl21` (from `requirements-hdl21.txt`, Hdl21 and ihp-hdl21 7.0.0, kept apart because Hdl21 pins its own
-dependencies). The `klayout` module comes from PyPI into `.venv`. The kit is read from `$PDK_ROOT/ihp-sg13g2`
-(default `/opt/pdk`). `.ci/run` installs both environments on a clean clone and calls `make test`.
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. `make` also
+expects two Python environments, which `.ci/run` creates on a clean clone and which can be made by hand:
+
+```
+python3 -m venv .venv       && .venv/bin/pip install -r requirements.txt
+python3 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt
+```
+
+`.venv` holds lustick's own Python (`klayout` from PyPI, `gdstk`, `pytest`). `.venv-hdl21` holds Hdl21 and
+ihp-hdl21 7.0.0, kept apart because Hdl21 pins its own dependencies. When `klayout.db` does not import, the GDS is
+written through `gdstk` and the LEF writer needs neither, so `python -m lustick.compile` still serves.
+
+The three commands below are what the Makefile runs for each cell.
+
+| command | does |
+| --- | --- |
+| `python -m lustick.netlist cells/NAME/NAME.py -o build/netlist/NAME.spice` | runs the Hdl21 source in `.venv-hdl21` (or `$LUSTICK_HDL21_PYTHON`) and writes the LVS schematic |
+| `python -m lustick.rules check rules/sg13g2.json` | compares every value, key and source line of the table with the deck; exits 1 on a difference |
+| `python -m lustick.rules write -o rules/sg13g2.json` | regenerates the table from the deck (`make rules`) |
+| `python -m lustick.compile STK SPICE --gds G [--lef L] [--gaps T] [--rules R] [--writer auto\|klayout\|gdstk]` | draws the cell |
+
+The compiler writes its GDS, LEF and gap record as one set. A compile that fails removes all three, so that no
+output of an earlier run survives it, and three different file names are required. Each gap record line gives the
+rule that placed a column, the rule value, the distance drawn, and `min` where the two are equal.
+
+A rule table is refused when a value is missing, not a number, zero or negative, or not a whole number of nm. The
+compiler also refuses, naming the stick file, line, device and rule with both values, a finger narrower than
+Cnt.a + 2 x Cnt.c (0.30 um), a finger wider than the row (0.72 um), a gate shorter than Gat.a (0.13 um), a width
+or length off the 5 nm grid, and `m` other than 1 (fingers are given as `ng`).
 
 ## 2. Sign-off
 
@@ -56,22 +81,33 @@ track Y metal2 5
 
 Neighbouring devices in a row share diffusion, `|` breaks the diffusion and `.` leaves a gate position empty. Devices
 in the same position of both rows sit in one column, and their gates are joined when they carry the same net.
-`track NET metal1|metal2 K` puts a net on the horizontal track at y = K x 0.42 um. Each terminal reaches its track
-on Metal1 where that crosses no other net, else on Metal2. A file that names a device the netlist lacks, omits one,
-or joins two nets is refused with its file, line and name. A net with terminals in several columns and no track is
-drawn open and reported, so that LVS shows it. The compiler records, for every placed column, the rule that set
-its distance from an earlier one (`build/gaps/NAME.txt`).
+`track NET metal1|metal2 K` puts a net on the horizontal track at y = K x 0.42 um. K runs from 1 to 7, the inner
+tracks between the rails, and each net has at most one track line. A cell with a `CLK` port must put it on
+`metal1` track 4. Tracks of one layer may share an index only where their column spans do not overlap. Each terminal
+reaches its track on Metal1 where that crosses no other net, else on Metal2. The file must be UTF-8 without a
+byte-order mark, and `#` starts a comment.
 
-## 5. Repository
+A file that names a device the netlist lacks, omits one, or joins two nets is refused with its file, line and name.
+A net with terminals in several columns and no track is drawn open and reported, so that LVS shows it.
+
+## 5. Adding a cell
+
+A new cell needs a folder `cells/NAME/` with `NAME.py`, an Hdl21 module of the same name with directed ports and
+`VDD`, `VSS` as inouts, and `NAME.stk`. The Makefile and the tests take the cell list from `cells/*/`, so the cell
+is built and checked against the edge band at once. It must also be added to `cells` in `signoff/lustick.toml`,
+which a test holds equal to that list, and its row and fault entries in `signoff/pending` are removed as signoff
+starts to pass them.
+
+## 6. Repository
 
 | path | holds |
 | --- | --- |
 | `lustick/rules.py`, `rules/sg13g2.json` | the rule table, generated from the kit's DRC deck with each rule's source line |
 | `lustick/stick.py`, `lustick/compile.py` | stick reader and compiler |
-| `lustick/layout.py`, `lustick/lef.py` | GDS writer (`klayout.db`, with `gdstk` as fallback) and LEF writer |
+| `lustick/layout.py`, `lustick/lef.py`, `lustick/boxes.py` | GDS writer (`klayout.db`, with `gdstk` as fallback), LEF writer and its rectangle sets |
 | `lustick/netlist.py` | runs a cell's Hdl21 source in `.venv-hdl21` and writes its LVS schematic |
 | `cells/NAME/` | Hdl21 source and stick diagram of each cell |
 | `lef/` | committed LEF of every cell and of the site, held to the fresh build by signoff's rebuilt check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` patches that plant a deliberate bug in a copy |
+| `tests/` | pytest; `tests/cases/` inputs written here (among them the reference edge band), `tests/faults/` patches that plant a deliberate bug in a copy |
 | `doc/design_review.rst` | the faults found in the plan and how each is covered |
