@@ -169,6 +169,7 @@ class Chain:
 # ------------------------------------------------------------------------------
 
 def _check_devices(stick: Stick, netlist, rules):
+    frame = template(rules)
     seen = {}
     for row in ("p", "n"):
         for slot in stick.slots[row]:
@@ -186,7 +187,7 @@ def _check_devices(stick: Stick, netlist, rules):
             raise StickError(f"{stick.where(stick.cell_line)}: {name}: device of {netlist.cell} missing from the stick diagram")
         if len(slots) != device.ng:
             raise StickError(f"{stick.where(slots[0].line)}: {name}: {len(slots)} fingers drawn, the netlist has ng={device.ng}")
-        _check_size(f"{stick.where(slots[0].line)}: {name}", device, rules)
+        _check_size(f"{stick.where(slots[0].line)}: {name}", device, rules, frame)
     if "CLK" in netlist.ports and not any(
             (t.net, t.layer, t.index) == ("CLK", "metal1", CLK_TRACK) for t in stick.tracks):
         raise StickError(f"{stick.where(stick.cell_line)}: CLK must lie on metal1 track {CLK_TRACK}, "
@@ -198,10 +199,9 @@ def _check_devices(stick: Stick, netlist, rules):
             raise StickError(f"{stick.where(track.line)}: track {track.index} is not an inner track")
 
 
-def _check_size(where, device, rules):
+def _check_size(where, device, rules, t):
     r = rules.dbu
     grid = r("grid")
-    t = template(rules)
     width, length = round(device.w * 1000), round(device.l * 1000)
 
     if device.m != 1:
