@@ -35,6 +35,11 @@ def snap(value, grid, up=True):
     return -(-value // grid) * grid if up else value // grid * grid
 
 
+def drawn_size(device):
+    """Finger width and gate length of a device, in nm."""
+    return round(device.w * 1000) // device.ng, round(device.l * 1000)
+
+
 def halves(length, grid):
     """Left and right offsets of a shape LENGTH wide about a column on the grid."""
     left = snap(length // 2, grid, up=False)
@@ -202,13 +207,13 @@ def _check_devices(stick: Stick, netlist, rules):
 def _check_size(where, device, rules, t):
     r = rules.dbu
     grid = r("grid")
-    width, length = round(device.w * 1000), round(device.l * 1000)
+    width = round(device.w * 1000)
+    finger, length = drawn_size(device)
 
     if device.m != 1:
         raise CompileError(f"{where}: m={device.m}, but only m=1 is drawn; give the fingers as ng")
-    if width % device.ng or width // device.ng % grid:
+    if width % device.ng or finger % grid:
         raise CompileError(f"{where}: finger width w/ng = {width / device.ng:g} nm is off the {grid} nm grid")
-    finger = width // device.ng
     contact = r("Cnt.a") + 2 * r("Cnt.c")
     if finger < contact:
         raise CompileError(f"{where}: finger width {finger} nm is below Cnt.a + 2 x Cnt.c = {contact} nm, "
@@ -279,7 +284,7 @@ def _orient(stick, row, run, netlist, rules):
         raise StickError(f"{stick.where(slot.line)}: {left} {slot.device}: shared diffusion joins "
                          f"{net} to {device.s}/{device.d}")
 
-    widths = {round(device.w * 1000) // device.ng for _, device in devices}
+    widths = {drawn_size(device)[0] for _, device in devices}
     if len(widths) != 1:
         names = " ".join(dict.fromkeys(device.name for _, device in devices))
         raise StickError(f"{stick.where(run[0][1].line)}: {names}: devices sharing diffusion must have one "
@@ -447,10 +452,10 @@ class Compiler:
         joined = len(devices) == 2 and devices["p"].g == devices["n"].g
 
         for row, device in devices.items():
-            width = round(device.w * 1000) // device.ng
+            width, length = drawn_size(device)
             y0, y1 = self.row_span(row, width)
             pad = self.pad_position(row, device.g, joined)
-            left, right = halves(round(device.l * 1000), r("grid"))
+            left, right = halves(length, r("grid"))
             if row == "n":
                 bottom, top = y0 - r("Gat.c"), pad
             else:
@@ -874,7 +879,7 @@ def main(argv=None):
     # one output set, written whole or not at all
     outputs = [Path(name) for name in (args.gds, args.lef, args.gaps) if name]
     if len({path.resolve() for path in outputs}) != len(outputs):
-        print(f"lustick.compile: --gds, --lef and --gaps must name three different files", file=sys.stderr)
+        print("lustick.compile: --gds, --lef and --gaps must name three different files", file=sys.stderr)
         return 2
 
     def discard():
