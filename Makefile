@@ -50,10 +50,10 @@ build/netlist/%.spice: cells/$$*/$$*.py lustick/netlist.py
 gds: $(GDS)
 lef: $(LEFS)
 
-build/gds/%.gds build/lef/%.lef build/gaps/%.txt &: cells/$$*/$$*.stk build/netlist/%.spice build/rules.ok $(SOURCES)
-	@mkdir -p build/gds build/lef build/gaps
+build/gds/%.gds build/lef/%.lef build/gaps/%.txt build/access/%.txt &: cells/$$*/$$*.stk build/netlist/%.spice build/rules.ok $(SOURCES)
+	@mkdir -p build/gds build/lef build/gaps build/access
 	$(PYTHON) -m lustick.compile $< build/netlist/$*.spice --rules rules/sg13g2.json \
-	    --gds build/gds/$*.gds --lef build/lef/$*.lef --gaps build/gaps/$*.txt
+	    --gds build/gds/$*.gds --lef build/lef/$*.lef --gaps build/gaps/$*.txt --access build/access/$*.txt
 
 build/lef/lustick_site.lef: lustick/lef.py
 	@mkdir -p build/lef

@@ -67,5 +67,18 @@ class Cell:
     pins: list = field(default_factory=list)
     gaps: list = field(default_factory=list)
     warnings: list = field(default_factory=list)
+    access: dict = field(default_factory=dict)     # pin -> access points
+    runs: list = field(default_factory=list)       # horizontal Metal2 tracks, with reasons
     site: str = "lustick_site"
     physical_only: bool = False
+
+
+def snap(value, grid, up=True):
+    """VALUE moved onto the drawing grid, up or down."""
+    return -(-value // grid) * grid if up else value // grid * grid
+
+
+def halves(length, grid):
+    """Left and right offsets of a shape LENGTH wide about a column on the grid."""
+    left = snap(length // 2, grid, up=False)
+    return -left, length - left

@@ -2,6 +2,7 @@
 # lustick/lef.py : LEF macros and site for lustick cells
 # ==============================================================================
 
+from .antenna import diffusion_areas, gate_area
 from .boxes import area, difference
 from .files import write_text
 from .geometry import DBU_PER_UM
@@ -33,6 +34,16 @@ def microns(dbu):
     if part == 0:
         return f"{sign}{whole}"
     return f"{sign}{whole}.{part:03d}".rstrip("0")
+
+
+def square_microns(nm2):
+    """Whole nm2 as um2, exact, with no trailing zeros."""
+    if isinstance(nm2, bool) or int(nm2) != nm2 or nm2 < 0:
+        raise ValueError(f"{nm2!r} is not a whole, non-negative number of nm2")
+    whole, part = divmod(int(nm2), DBU_PER_UM ** 2)
+    if part == 0:
+        return f"{whole}"
+    return f"{whole}.{part:06d}".rstrip("0")
 
 
 def _coords(box):
@@ -98,6 +109,43 @@ def _check_pins_on_metal(cell, nets, metal):
 
 
 # ==============================================================================
+# Antenna figures
+# ==============================================================================
+
+def _antenna_lines(cell, nets):
+    """Net to the antenna lines of its pin, for inputs and outputs."""
+    if cell.physical_only:
+        return {}
+    diffusion = None
+    lines = {}
+    for net, entry in nets.items():
+        layer = entry["shapes"][0][0]
+        what = f"cell {cell.name} pin {net}"
+        if entry["direction"] == "INPUT":
+            try:
+                gate = gate_area(cell.rects, net)
+            except ValueError as error:
+                raise ValueError(f"{what}: {error}") from None
+            if gate == 0:
+                raise ValueError(f"{what}: input reaches no gate, so it has "
+                                 f"no antenna gate area")
+            lines[net] = ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {square_microns(gate)} LAYER {layer} ;"]
+        elif entry["direction"] == "OUTPUT":
+            if diffusion is None:
+                try:
+                    diffusion = diffusion_areas(cell.rects)
+                except ValueError as error:
+                    raise ValueError(f"cell {cell.name}: {error}") from None
+            if not diffusion.get(net):
+                raise ValueError(f"{what}: output contacts no diffusion, so it "
+                                 f"has no antenna diffusion area")
+            lines[net] = [f"    ANTENNADIFFAREA {square_microns(diffusion[net])} "
+                          f"LAYER {layer} ;"]
+    return lines
+
+
+# ==============================================================================
 # Blocks
 # ==============================================================================
 
@@ -112,6 +160,7 @@ def macro_lef(cell):
     drawn = {layer: [_box(r) for r in cell.rects if r.layer == layer]
              for layer in OBS_LAYERS}
     _check_pins_on_metal(cell, nets, drawn)
+    antenna = _antenna_lines(cell, nets)
 
     lines = [f"MACRO {name}",
              "  CLASS CORE WELLTAP ;" if cell.physical_only else "  CLASS CORE ;",
@@ -126,6 +175,7 @@ def macro_lef(cell):
         lines += [f"  PIN {net}",
                   f"    DIRECTION {entry['direction']} ;",
                   f"    USE {entry['use']} ;"]
+        lines += antenna.get(net, [])
         if net in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

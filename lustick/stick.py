@@ -5,8 +5,9 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lustick.tables import DIRECTION, TRACK_LAYERS
+
 ROWS = ("p", "n")
-LAYERS = ("metal1", "metal2")
 
 
 class StickError(Exception):
@@ -26,6 +27,7 @@ class Track:
     layer: str
     index: int
     line: int
+    reason: str = ""
 
 
 @dataclass
@@ -59,6 +61,30 @@ def _row_tokens(stick, row, words, line):
             raise StickError(f"{stick.where(line)}: {word}: not a device name, '.' or '|'")
 
 
+def _track(stick, words, line):
+    """track NET LAYER INDEX, and 'because REASON' where the layer runs the other way."""
+    where = stick.where(line)
+    if len(words) < 3 or not words[2].isdigit():
+        raise StickError(f"{where}: expected 'track NET LAYER INDEX'")
+    net, layer, index, rest = words[0], words[1], int(words[2]), words[3:]
+    if layer not in TRACK_LAYERS:
+        raise StickError(f"{where}: {layer}: not a track layer, which are {', '.join(TRACK_LAYERS)}")
+    earlier = next((track for track in stick.tracks if track.net == net), None)
+    if earlier is not None:
+        raise StickError(f"{where}: {net}: second track line, the first is on line {earlier.line}")
+
+    # A track against its layer's direction must say why it is needed.
+    reason = ""
+    if DIRECTION[TRACK_LAYERS[layer]] == "horizontal":
+        if rest:
+            raise StickError(f"{where}: {' '.join(rest)}: unexpected after a {layer} track")
+    elif len(rest) < 2 or rest[0] != "because":
+        raise StickError(f"{where}: a horizontal {layer} track needs 'because REASON' after its index")
+    else:
+        reason = " ".join(rest[1:])
+    return Track(net, layer, index, line, reason)
+
+
 def parse(text: str, path: str = "<stick>") -> Stick:
     stick = None
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -78,12 +104,7 @@ def parse(text: str, path: str = "<stick>") -> Stick:
         if keyword in ROWS:
             _row_tokens(stick, keyword, rest, number)
         elif keyword == "track":
-            if len(rest) != 3 or rest[1] not in LAYERS or not rest[2].isdigit():
-                raise StickError(f"{path}:{number}: expected 'track NET metal1|metal2 INDEX'")
-            earlier = next((track for track in stick.tracks if track.net == rest[0]), None)
-            if earlier is not None:
-                raise StickError(f"{path}:{number}: {rest[0]}: second track line, the first is on line {earlier.line}")
-            stick.tracks.append(Track(rest[0], rest[1], int(rest[2]), number))
+            stick.tracks.append(_track(stick, rest, number))
         else:
             raise StickError(f"{path}:{number}: {keyword}: unknown statement")
 

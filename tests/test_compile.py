@@ -13,7 +13,8 @@ import klayout.db as db
 import pytest
 
 from lustick import layout, stick
-from lustick.compile import HEIGHT, SITE_WIDTH, Compiler, Shape, _union_area, compile_cell, template
+from lustick.compile import compile_cell
+from lustick.template import HEIGHT, SITE_WIDTH, template
 from lustick.netlist import read_spice
 from lustick.rules import Rules
 
@@ -105,10 +106,11 @@ def test_well_and_implant_edges_are_fixed(cells, rules):
 def test_clock_pin_on_its_track(cells):
     cell = cells["lustick_dycml_buf_1"]
     clock = [pin for pin in cell.pins if pin.net == "CLK"]
-    assert len(clock) == 1 and clock[0].use == "CLOCK" and clock[0].layer == "Metal1"
-    rect = clock[0].rect
-    assert (rect.y0 + rect.y1) // 2 == 4 * 420
-    assert 0 < rect.x0 and rect.x1 < cell.width
+    assert {(pin.use, pin.layer) for pin in clock} == {("CLOCK", "Metal1")}
+    track = max((pin.rect for pin in clock), key=lambda rect: rect.x1 - rect.x0)
+    assert (track.y0 + track.y1) // 2 == 4 * 420
+    assert all(0 < pin.rect.x0 and pin.rect.x1 < cell.width for pin in clock)
+    assert {point.y for point in cell.access["CLK"]} == {4 * 420}
 
 
 def test_c1_is_a_pmos_gate_capacitor(tmp_path):
@@ -250,57 +252,3 @@ def test_both_writers_give_the_same_buffer(cells, tmp_path):
     layout.write_gds(cell, tmp_path / "k.gds", writer="klayout")
     layout.write_gds(cell, tmp_path / "g.gds", writer="gdstk")
     assert layout.read_shapes(tmp_path / "k.gds", cell.name) == layout.read_shapes(tmp_path / "g.gds", cell.name)
-
-
-@pytest.mark.parametrize("boxes, area", [
-    ([(0, 0, 10, 10), (5, 0, 15, 10)], 150),
-    ([(5, 0, 15, 10), (0, 0, 10, 10)], 150),
-    ([(0, 0, 10, 10), (0, 20, 10, 30)], 200),
-    ([(0, 20, 10, 30), (0, 0, 10, 10)], 200),
-    ([(0, 0, 10, 10), (2, 2, 8, 8)], 100),
-])
-def test_union_area(boxes, area):
-    assert _union_area(boxes) == area
-
-
-def placed(rules, shapes):
-    compiler = Compiler.__new__(Compiler)
-    compiler.rules, compiler.r, compiler.t = rules, rules.dbu, template(rules)
-    compiler.shapes = shapes
-    compiler.columns = []
-    return compiler.place(3)
-
-
-@pytest.mark.parametrize("order", [0, 1])
-@pytest.mark.parametrize("push, rule", [(0, "M2.b"), (100, "M1.b")])
-def test_placement_takes_the_larger_spacing(rules, order, push, rule):
-    # column 2 is held off column 0 by Metal2 (0.21 um) and column 1 by Metal1 (0.18 um);
-    # a wide piece in column 1 pushes it right until Metal1 binds
-    shapes = [Shape("Metal2", "a", 0, 200, 0, -100, 0, 100),
-              Shape("Metal1", "b", 0, 200, 1, -80, 1, 80 + push),
-              Shape("Metal2", "c", 0, 200, 2, -100, 2, 100),
-              Shape("Metal1", "d", 0, 200, 2, -80, 2, 80)]
-    if order:
-        shapes.reverse()
-    x, binding = placed(rules, shapes)
-    band = template(rules).band
-    assert x[0] == x[1] == band + 100
-    assert x[2] == {"M2.b": x[0] + 100 + 210 + 100, "M1.b": x[1] + 80 + push + 180 + 80}[rule]
-    assert x[2] > {"M2.b": x[1] + 80 + push + 180 + 80, "M1.b": x[0] + 100 + 210 + 100}[rule]
-    assert binding[2][1] == rule
-
-
-def grown(rules, height):
-    compiler = Compiler.__new__(Compiler)
-    compiler.rules, compiler.r, compiler.t = rules, rules.dbu, template(rules)
-    compiler.shapes = [Shape("Metal2", "a", 1000, 1000 + height, 0, -100, 0, 100)]
-    compiler.fix_area()
-    return _union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in compiler.shapes])
-
-
-def test_metal2_piece_at_its_minimum_area_is_kept(rules):
-    assert grown(rules, 720) == 200 * 720 == rules.dbu("M2.d")
-
-
-def test_metal2_piece_just_under_its_area_grows(rules):
-    assert 200 * 715 < rules.dbu("M2.d") <= grown(rules, 715)

@@ -27,7 +27,9 @@ METALS = ("Metal1", "Via1", "Metal2")
 def small_cell(**changes):
     rects = [
         Rect("Activ",   100,  400,  860,  900),
-        Rect("GatPoly", 430,  250,  530, 1050),
+        Rect("GatPoly", 170,  250,  300, 1050, "CLK"),
+        Rect("GatPoly", 430,  250,  530, 1050, "A"),
+        Rect("Cont",    620,  570,  780,  730, "Y"),
         Rect("Metal1",    0, -150,  960,  150, "VSS"),
         Rect("Metal1",    0, 3210,  960, 3510, "VDD"),
         Rect("Metal1",  180, 1200,  340, 2000, "A"),
@@ -134,6 +136,38 @@ def test_pin_directions_and_uses():
         assert block.count("    PORT\n") == 1
 
 
+def test_antenna_lines():
+    text = cell_lef(small_cell())
+    wanted = {"A":   ["    ANTENNAMODEL OXIDE1 ;",
+                      "      ANTENNAGATEAREA 0.05 LAYER Metal1 ;"],
+              "CLK": ["    ANTENNAMODEL OXIDE1 ;",
+                      "      ANTENNAGATEAREA 0.065 LAYER Metal2 ;"],
+              "Y":   ["    ANTENNADIFFAREA 0.165 LAYER Metal1 ;"],
+              "VDD": [], "VSS": []}
+    for net, lines in wanted.items():
+        block = pin_block(text, net).splitlines()
+        assert [line for line in block if "ANTENNA" in line] == lines, net
+        assert block[2:2 + len(lines)] == lines, net
+    assert "ANTENNA" not in cell_lef(tap_cell())
+
+
+def test_antenna_layer_follows_the_first_port_shape():
+    cell = small_cell()
+    cell.pins[1:4] = [cell.pins[3], cell.pins[1], cell.pins[2]]
+    block = pin_block(cell_lef(cell), "Y")
+    assert "    ANTENNADIFFAREA 0.165 LAYER Metal2 ;" in block.splitlines()
+
+
+def test_pins_without_gate_or_diffusion_fail():
+    cell = small_cell(rects=[r for r in small_cell().rects if r.net != "CLK"
+                             or r.layer != "GatPoly"])
+    with pytest.raises(ValueError, match="cell lustick_small pin CLK: input reaches no gate"):
+        cell_lef(cell)
+    cell = small_cell(rects=[r for r in small_cell().rects if r.layer != "Cont"])
+    with pytest.raises(ValueError, match="cell lustick_small pin Y: output contacts no diffusion"):
+        cell_lef(cell)
+
+
 def test_several_pins_of_one_net_share_a_port():
     found = sections(cell_lef(small_cell()))
     assert found[("Y", "Metal1")] == [(620, 500, 780, 900), (620, 1000, 780, 1500)]
@@ -226,10 +260,14 @@ def test_half_dbu_fails():
 
 def test_every_number_is_clean():
     text = cell_lef(small_cell()) + cell_lef(tap_cell()) + site_lef()
-    numbers = re.findall(r"(?<![\w.])-?\d[\d.]*", text)
-    assert numbers
-    for number in numbers:
-        assert re.fullmatch(r"-?(0|[1-9]\d*)(\.\d{0,2}[1-9])?", number), number
+    lines = text.splitlines()
+    for antenna, decimals in ((False, 3), (True, 6)):
+        picked = "\n".join(line for line in lines if ("ANTENNA" in line) == antenna)
+        numbers = re.findall(r"(?<![\w.])-?\d[\d.]*", picked)
+        assert numbers
+        for number in numbers:
+            assert re.fullmatch(rf"-?(0|[1-9]\d*)(\.\d{{0,{decimals - 1}}}[1-9])?",
+                                number), number
 
 
 # ==============================================================================
@@ -346,7 +384,8 @@ def openroad_read(tmp_path, cell_text, master):
         "[[$master getSite] getName]\"\n"
         "foreach term [$master getMTerms] {\n"
         "    puts \"MTERM [$term getName] [$term getIoType] [$term getSigType]\"\n"
-        "}\n")
+        "}\n"
+        "odb::write_lef [[ord::get_db] findLib cell] read_back.lef\n")
     run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)],
                          capture_output=True, text=True, timeout=120, cwd=tmp_path)
     output = run.stdout + run.stderr
@@ -367,6 +406,10 @@ def test_openroad_reads_the_cell(tmp_path):
     assert terms == ["MTERM A INPUT SIGNAL", "MTERM CLK INPUT CLOCK",
                      "MTERM VDD INOUT POWER", "MTERM VSS INOUT GROUND",
                      "MTERM Y OUTPUT SIGNAL"]
+    read_back = (tmp_path / "read_back.lef").read_text()
+    assert re.findall(r"ANTENNA(?:GATE|DIFF)AREA \S+ LAYER \w+", read_back) == [
+        "ANTENNAGATEAREA 0.05 LAYER Metal1", "ANTENNADIFFAREA 0.165 LAYER Metal1",
+        "ANTENNAGATEAREA 0.065 LAYER Metal2"]
 
 
 def test_openroad_reads_the_tap(tmp_path):

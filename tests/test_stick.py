@@ -10,7 +10,9 @@ from pathlib import Path
 import pytest
 
 from lustick import stick
-from lustick.compile import Compiler, Shape, compile_cell
+from lustick.compile import compile_cell
+from lustick.route import Routing, reach
+from lustick.shapes import Shape
 from lustick.netlist import parse_spice, read_spice
 from lustick.rules import Rules
 
@@ -51,10 +53,11 @@ def refusal(sticks, netlist, rules):
 def test_reader_aligns_rows():
     parsed = stick.read(BUFFER)
     assert parsed.cell == "lustick_dycml_buf_1"
-    assert len(parsed.slots["p"]) == len(parsed.slots["n"]) == 14
-    assert parsed.breaks["n"] == {4, 6}
-    assert parsed.breaks["p"] == {6}
+    assert len(parsed.slots["p"]) == len(parsed.slots["n"]) == 16
+    assert parsed.breaks["n"] == {6, 8}
+    assert parsed.breaks["p"] == {8}
     assert [t.net for t in parsed.tracks][:2] == ["CLK", "clk_n"]
+    assert [(t.net, t.layer) for t in parsed.tracks if t.reason] == [("dc", "metal2")]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -62,8 +65,12 @@ def test_reader_aligns_rows():
     ("cell a\ncell b\n", "one 'cell NAME' line"),
     ("cell a\nq m1\n", "q: unknown statement"),
     ("cell a\np m1 m-2\n", "m-2: not a device name"),
-    ("cell a\ntrack Y metal3 2\n", "expected 'track NET metal1|metal2 INDEX'"),
-    ("cell a\ntrack Y metal2 two\n", "expected 'track NET metal1|metal2 INDEX'"),
+    ("cell a\ntrack Y metal3 2\n", "metal3: not a track layer, which are metal1, metal2"),
+    ("cell a\ntrack Y metal2 two\n", "expected 'track NET LAYER INDEX'"),
+    ("cell a\ntrack Y metal2 2\n", "a horizontal metal2 track needs 'because REASON'"),
+    ("cell a\ntrack Y metal2 2 because\n", "a horizontal metal2 track needs 'because REASON'"),
+    ("cell a\ntrack Y metal2 2 since it must\n", "a horizontal metal2 track needs 'because REASON'"),
+    ("cell a\ntrack Y metal1 2 because it must\n", "because it must: unexpected after a metal1 track"),
     ("# nothing\n", "no 'cell' line"),
 ])
 def test_reader_refuses_garbled_lines(text, message):
@@ -88,13 +95,13 @@ def test_missing_file():
 @pytest.mark.parametrize("old, new, message", [
     ("m5  m6", "m5  m9", "edited.stk:7: m9: no such device in lustick_dycml_buf_1"),
     ("m5  m6", "m5  . ", "edited.stk:5: m6: device of lustick_dycml_buf_1 missing from the stick diagram"),
-    # the run m1 m1 m3 m4 ends in Y_N, which m4 lacks
-    ("mckn  m2  m1  m1 | m3", "mckn  m2 | m1  m1  m3", "edited.stk:8: m3 m4: shared diffusion joins Y_N to tail/Y"),
+    # after m4 and m1 the run stands at dc, which m3 lacks
+    ("m4  m1  m1  m3", "m4  m1  m3  m1", "edited.stk:8: m1 m3: shared diffusion joins dc to tail/Y_N"),
     ("c1 c1 c1 c1 c1 c1", "c1 c1 c1 c1 c1 . ", "edited.stk:7: c1: 5 fingers drawn, the netlist has ng=6"),
-    ("track tail   metal2  3", "track tial   metal2  3", "edited.stk:15: tial: no such net in lustick_dycml_buf_1"),
-    ("track tail   metal2  3", "track tail   metal2  8", "edited.stk:15: track 8 is not an inner track"),
-    ("track tail   metal2  3", "track tail   metal2  2", "edited.stk:15: tracks of dc and tail overlap on metal2 2"),
-    ("track Y      metal2  6", "track Y      metal1  4", "edited.stk:17: tracks of CLK and Y overlap on metal1 4"),
+    ("track tail   metal1  3", "track tial   metal1  3", "edited.stk:13: tial: no such net in lustick_dycml_buf_1"),
+    ("track tail   metal1  3", "track tail   metal1  8", "edited.stk:13: track 8 is not an inner track"),
+    ("track tail   metal1  3", "track tail   metal1  4", "edited.stk:13: tracks of CLK and tail overlap on metal1 4"),
+    ("track Y      metal1  4", "track Y      metal1  5", "edited.stk:15: tracks of Y and Y_N overlap on metal1 5"),
     ("track CLK    metal1  4", "track CLK    metal1  3", "edited.stk:5: CLK must lie on metal1 track 4"),
     ("cell lustick_dycml_buf_1", "cell lustick_other",
      "edited.stk:5: stick diagram of lustick_other, netlist of lustick_dycml_buf_1"),
@@ -104,21 +111,22 @@ def test_refusal(buffer_netlist, rules, old, new, message):
 
 
 def test_device_in_wrong_row(buffer_netlist, rules):
-    text = BUFFER.read_text().replace("p   mckp", "p   mckn", 1).replace("n   mckn", "n   mckp", 1)
+    text = BUFFER.read_text().replace(" mckp |", " SWAP |", 1).replace(" mckn |", " mckp |", 1)
+    text = text.replace(" SWAP |", " mckn |", 1)
     message = refusal(stick.parse(text, "edited.stk"), buffer_netlist, rules)
     assert message.startswith("edited.stk:7: mckn: a sg13_lv_nmos cannot sit in row p")
 
 
 def test_unreachable_track(rules):
     # Metal1 and Metal2 of other nets both cross the column below the track
-    compiler = Compiler.__new__(Compiler)
-    compiler.rules, compiler.r = rules, rules.dbu
-    compiler.stick = stick.parse("cell x\ntrack Y metal2 6\n", "synthetic.stk")
-    compiler.columns = [type("Column", (), {"name": "D0"})()]
-    compiler.shapes = [Shape("Metal1", "a", 1600, 1760, 0, -500, 0, 500, tag="track"),
-                       Shape("Metal2", "b", 1580, 1780, 0, -500, 0, 500, tag="track")]
+    synthetic = stick.parse("cell x\ntrack Y metal2 6 because test\n", "synthetic.stk")
+    shapes = [Shape("Metal1", "a", 1600, 1760, 0, -500, 0, 500, tag="track"),
+              Shape("Metal2", "b", 1580, 1780, 0, -500, 0, 500, tag="track")]
+    routing = Routing(shapes=shapes, rules=rules, names=["D0"], tracks={t.net: t for t in synthetic.tracks},
+                      where=synthetic.where, cell_line=synthetic.cell_line)
     with pytest.raises(stick.StickError, match=r"^synthetic.stk:2: Y: column D0 cannot reach y = 2.52 um"):
-        compiler.reach("Y", 0, 400, 1000, 2520, "metal2")
+        reach(routing, "Y", 0, 400, 1000, 2520, "metal2")
+    assert len(shapes) == 2
 
 
 # ------------------------------------------------------------------------------
@@ -196,7 +204,7 @@ def test_device_refusals(rules, sizes, message):
 
 def test_second_track_line_for_one_net():
     with pytest.raises(stick.StickError, match=r"^twice.stk:4: Y: second track line, the first is on line 3"):
-        stick.parse("cell inv\np mp\ntrack Y metal2 5\ntrack Y metal1 6\n", "twice.stk")
+        stick.parse("cell inv\np mp\ntrack Y metal2 5 because test\ntrack Y metal1 6\n", "twice.stk")
 
 
 @pytest.mark.parametrize("data, message", [
@@ -211,16 +219,19 @@ def test_stick_file_encoding(tmp_path, data, message):
 
 
 def test_open_net_is_drawn_and_reported(rules):
-    compiler = Compiler(stick.read(CASES / "nand_open.stk"), read_spice(CASES / "nand_open.spice"), rules)
-    cell = compiler.compile()
-    assert any(w.startswith("Y: terminals in several columns") for w in cell.warnings)
-    assert any(rect.net == "Y" for rect in cell.rects)
+    cell = compile_cell(stick.read(CASES / "chain_open.stk"), read_spice(CASES / "chain_open.spice"), rules)
+    assert any(w.startswith("mid: terminals in several columns") for w in cell.warnings)
+    assert any(rect.net == "mid" and rect.layer == "Metal1" for rect in cell.rects)
+
+
+def test_open_output_has_no_pin_access(rules):
+    with pytest.raises(stick.StickError, match=r"nand_open.stk:2: pin access: Y has 0 of the 2 Via1 points"):
+        compile_cell(stick.read(CASES / "nand_open.stk"), read_spice(CASES / "nand_open.spice"), rules)
 
 
 def test_uncontacted_series_node(rules):
-    compiler = Compiler(stick.read(CASES / "nand.stk"), read_spice(CASES / "nand_open.spice"), rules)
-    cell = compiler.compile()
-    assert not compiler.warnings
+    cell = compile_cell(stick.read(CASES / "nand.stk"), read_spice(CASES / "nand_open.spice"), rules)
+    assert not cell.warnings
     assert not any(rect.net == "mid" and rect.layer == "Cont" for rect in cell.rects)
 
 
@@ -295,5 +306,5 @@ def test_output_equal_to_the_gds_is_refused(tmp_path, buffer_spice, option):
     same = tmp_path / "." / "out.gds"
     result = compile_command(BUFFER, buffer_spice, **{"gds": gds, option: same})
     assert result.returncode == 2
-    assert "must name three different files" in result.stderr
+    assert "must name different files" in result.stderr
     assert gds.read_text() == "earlier run\n"

@@ -1,0 +1,194 @@
+# ==============================================================================
+# lustick/route.py : terminals joined on tracks and along columns
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from lustick.shapes import Shape, column_shape, conflicts
+from lustick.stick import StickError
+from lustick.tables import TRACK_LAYERS, WIDTH
+from lustick.template import HEIGHT, TRACK_PITCH
+
+
+@dataclass(frozen=True)
+class Terminal:
+    column: int
+    y0: int
+    y1: int
+    kind: str                       # "diff" or "gate"
+
+
+@dataclass
+class Routing:
+    """What the router works on: the shapes so far and the cell's names."""
+    shapes: list
+    rules: object
+    names: list                     # column names
+    tracks: dict                    # net -> stick Track
+    where: object                   # line -> "file:line"
+    cell_line: int
+    wide: frozenset = frozenset()   # nets whose Metal1 must take a Via1
+    warnings: list = field(default_factory=list)
+
+    def add(self, shape):
+        self.shapes.append(shape)
+        return shape
+
+    def metal1_half(self, net):
+        r = self.rules.dbu
+        return landing_width(self.rules) // 2 if net in self.wide else r("M1.a") // 2
+
+
+def landing_width(rules):
+    """Narrow side of a Via1 landing on Metal1."""
+    r = rules.dbu
+    return r("V1.a") + 2 * r("V1.c")
+
+
+# ------------------------------------------------------------------------------
+# vias and trial shapes
+# ------------------------------------------------------------------------------
+
+def via(rules, column, y, net, landing="vertical"):
+    """Via1 with its Metal1 landing; the caller draws the Metal2."""
+    r = rules.dbu
+    half = r("V1.a") // 2
+    side = half + r("V1.c")
+    end = half + r("V1.c1")
+    if landing == "vertical":
+        metal = column_shape("Metal1", net, column, side, y - end, y + end, tag="landing")
+    else:
+        metal = column_shape("Metal1", net, column, end, y - side, y + side, tag="landing")
+    return [metal, column_shape("Via1", net, column, half, y - half, y + half)]
+
+
+def blocked(shapes, rules, trial, column, net):
+    return any(shape.layer in ("Metal1", "Metal2", "Via1")
+               and conflicts(shapes, rules, shape.layer, column, shape.y0, shape.y1, net)
+               for shape in trial)
+
+
+def reach(routing, net, column, y0, y1, target, track_layer):
+    """Join a terminal's Metal1 (y0..y1) to a track at y = TARGET.
+
+    Metal1 along the column is tried first, then Metal2 from a via on the
+    terminal. Returns the shapes drawn.
+    """
+    rules = routing.rules
+    r = rules.dbu
+    if y0 <= target <= y1:
+        trial = via(rules, column, target, net) if track_layer == "metal2" else []
+        for shape in trial:
+            routing.add(shape)
+        return trial
+
+    # Metal1 all the way
+    up = 1 if target > y1 else -1
+    end = target + up * (r("V1.a") // 2 + r("V1.c1") if track_layer == "metal2" else r("M1.a") // 2)
+    low, high = (y1, end) if up > 0 else (end, y0)
+    trial = [column_shape("Metal1", net, column, routing.metal1_half(net), low, high)]
+    if track_layer == "metal2":
+        trial += via(rules, column, target, net)
+    if not blocked(routing.shapes, rules, trial, column, net):
+        for shape in trial:
+            routing.add(shape)
+        return trial
+
+    # Metal2 from a via on the terminal
+    start = min(max(target, y0 + r("V1.a") // 2 + r("V1.c1")), y1 - r("V1.a") // 2 - r("V1.c1"))
+    if y1 - y0 < r("V1.a") + 2 * r("V1.c1"):
+        start = (y0 + y1) // 2
+    trial = via(rules, column, start, net)
+    low, high = sorted((start, target))
+    cap = r("V1.a") // 2 + r("M2.c1")
+    trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low - cap, high + cap, tag="jumper"))
+    if track_layer == "metal1":
+        trial += via(rules, column, target, net, landing="horizontal")
+    if not blocked(routing.shapes, rules, trial, column, net):
+        for shape in trial:
+            routing.add(shape)
+        return trial
+
+    track = routing.tracks.get(net)
+    line = track.line if track else routing.cell_line
+    raise StickError(f"{routing.where(line)}: {net}: column {routing.names[column]} cannot reach "
+                     f"y = {target / 1000:.2f} um on metal1 or metal2 without crossing another net")
+
+
+# ------------------------------------------------------------------------------
+# nets
+# ------------------------------------------------------------------------------
+
+def track_shape(routing, net, track, columns):
+    r = routing.rules.dbu
+    layer = TRACK_LAYERS[track.layer]
+    half = routing.metal1_half(net) if layer == "Metal1" else r(WIDTH[layer]) // 2
+    y = track.index * TRACK_PITCH
+    return Shape(layer, net, y - half, y + half, columns[0], 0, columns[-1], 0, tag="track")
+
+
+def join_column(routing, net, terminals):
+    ordered = sorted(terminals, key=lambda term: term.y0)
+    for low, high in zip(ordered, ordered[1:]):
+        if high.y0 <= low.y1:
+            continue
+        reach(routing, net, low.column, high.y0, high.y1, low.y1 - routing.metal1_half(net), "metal1")
+
+
+def route(routing, terminals):
+    """Draw every net's track and join its terminals to it. Returns the tracks."""
+    r = routing.rules.dbu
+    placed = []
+    for net, ends in sorted(terminals.items()):
+        track = routing.tracks.get(net)
+        columns = sorted({end.column for end in ends})
+        if track is None:
+            if len(columns) == 1:
+                join_column(routing, net, ends)
+            elif len(ends) > 1:
+                routing.warnings.append(f"{net}: terminals in several columns and no track; drawn open")
+            continue
+        shape = track_shape(routing, net, track, columns)
+        for other in placed:
+            if other.layer == shape.layer and other.y0 < shape.y1 and shape.y0 < other.y1 \
+                    and not (other.c1 < shape.c0 or shape.c1 < other.c0):
+                raise StickError(f"{routing.where(track.line)}: tracks of {other.net} and {net} overlap "
+                                 f"on {track.layer} {track.index}")
+        placed.append(routing.add(shape))
+
+    for net, ends in sorted(terminals.items()):
+        track = routing.tracks.get(net)
+        if track is None:
+            continue
+        y = track.index * TRACK_PITCH
+        for end in ends:
+            reach(routing, net, end.column, end.y0, end.y1, y, track.layer)
+
+    # track ends cover the outermost Metal1 or via
+    for shape in placed:
+        def ends_at(column):
+            return [s for s in routing.shapes if s.net == shape.net and s.single and s.c0 == column
+                    and s.layer in (shape.layer, "Via1") and s.y0 < shape.y1 and s.y1 > shape.y0]
+        shape.dx0 = min([s.dx0 - (r("M2.c1") if s.layer == "Via1" else 0) for s in ends_at(shape.c0)]
+                        + [-r("M1.a") // 2])
+        shape.dx1 = max([s.dx1 + (r("M2.c1") if s.layer == "Via1" else 0) for s in ends_at(shape.c1)]
+                        + [r("M1.a") // 2])
+    return placed
+
+
+def pin_strips(routing, terminals, ports, template):
+    """An input with one gate terminal and no track gets a Metal1 strip toward its rail."""
+    r = routing.rules.dbu
+    strips = []
+    for net, ends in sorted(terminals.items()):
+        if net not in ports or net in routing.tracks or len(ends) != 1 or ends[0].kind != "gate":
+            continue
+        end = ends[0]
+        low = template.rail_half + r("M1.b")
+        half = routing.metal1_half(net)
+        if end.y0 < HEIGHT // 2:
+            strip = column_shape("Metal1", net, end.column, half, low, end.y1, tag="pin")
+        else:
+            strip = column_shape("Metal1", net, end.column, half, end.y0, HEIGHT - low, tag="pin")
+        strips.append(routing.add(strip))
+    return strips
