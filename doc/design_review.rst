@@ -6,9 +6,9 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 9, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
-original and pex checks of the signoff run of issue 9. Section 3 holds the findings of the first review of those
-cells that issue 9 repairs.
+of issue 10, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
+original, pex and faults checks of the signoff run of issue 10. Section 3 holds the findings on the landed cells
+that issues 9 and 10 repair.
 
 1. Findings of the design review
 ================================
@@ -58,7 +58,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - The tap's implants are the inverse of a logic cell's, Metal2 pins at offset 0 fall on cell sides, and an NMOS C1 is in depletion when evaluation starts.
      - medium
      - The tap keeps its actives and implants inside the outline, Metal2 pins and tracks sit at x = 0.24 + k x 0.48, and C1 is a PMOS gate capacitor on VDD (sections 3 and 5.1).
-     - The tap passes the abutment check of the signoff run of issue 4, and ``tests/test_compile.py`` compares every cell's bands with the buffer's. No cell has a Metal2 pin, so the pin grid is not built yet (``brief:pins:metal2``). C1 is ``sg13_lv_pmos``, 4.2 um by 1 um in 6 fingers, with source, drain and bulk on VDD, and LVS matches it. Its swing is not simulated yet (``lustick:spec:buf_swing``).
+     - The tap passes the abutment check of the signoff run of issue 4, and ``tests/test_compile.py`` compares every cell's bands with the buffer's. In-cell Metal2 of the buffer sits on the Metal2 tracks and every Via1 access point lies on one (row H3). No cell has a Metal2 pin yet (``brief:pins:metal2``). C1 is ``sg13_lv_pmos``, 4.2 um by 1 um in 6 fingers, with source, drain and bulk on VDD, and LVS matches it. Its swing is not simulated yet (``lustick:spec:buf_swing``).
    * - B1
      - An NMOS pass device leaves the PDN gate a threshold below VDD, so the PDN conducts in subthreshold and the output hardly falls.
      - high
@@ -119,8 +119,9 @@ issue 5, which builds the buffer's benches, except case 3, which needs a CPL cel
 3. Findings of the first review of the landed cells
 ===================================================
 
-The first landing was read beside LibreCell and gdsfactory's IHP package and tried with bad inputs. The two
-findings on the compiler are listed below, with the tests that now cover them.
+The first landing was read beside LibreCell and gdsfactory's IHP package and tried with bad inputs, and finding H3
+of the plan's review concerns the same cells. The three findings on the compiler are listed below, with the tests
+that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +132,11 @@ findings on the compiler are listed below, with the tests that now cover them.
      - Severity
      - Fix
      - Covered by
+   * - H3
+     - The buffer drew four horizontal Metal2 tracks (``dc``, ``tail``, ``Y``, ``Y_N``) over most of its width and over its own ``A`` and ``Y`` pins, while the kit's tech LEF makes Metal2 vertical, so a router could find no access.
+     - high
+     - Every signal pin must offer two Via1 points on the Metal2 tracks at x = 0.24 + k x 0.48 um, clear of the cell's own Metal2, or the cell is refused. Pin Metal1 is 0.21 um wide, and in-cell Metal2 is a vertical jumper on a track. The buffer was rearranged so that ``tail``, ``Y`` and ``Y_N`` run on Metal1. A horizontal Metal2 run needs a stated reason. The buffer keeps one, ``dc`` on track 7, because ``dc`` leaves the middle of the tail switch where the latch's three channel tracks are taken. The buffer grew from 15.36 um to 19.20 um wide.
+     - ``build/access/lustick_dycml_buf_1.txt`` lists 3 to 7 points for each of ``A``, ``A_N``, ``CLK``, ``CLKO``, ``Y`` and ``Y_N``. ``tests/test_access.py`` holds the refused and the passing case cell, and the signoff run of issue 10 passes drc, lvs, lef, abutment and original for both cells. Whether a router reaches every pin is open until the routed block (``lustick:routed``).
    * - H4
      - A finger narrower than Cnt.a + 2 x Cnt.c, a gate of 0.1 um or of 0.133 um, ``m=2``, a second ``track`` line for one net and a zero or negative rule value each compiled and exited 0.
      - medium

@@ -83,6 +83,13 @@ def record(cell):
         lines.append(f"pin {net} {len(found)} points on {tracks} tracks")
         for point in found:
             lines.append(f"  {net:8} {point.x / 1000:6.2f} {point.y / 1000:6.2f} {point.landing:10} {point.exit}")
+    lines.append("# vertical Metal2: net, x_um, y_um from and to, on a Metal2 track")
+    tracks = set(m2_tracks(cell.width))
+    for rect in sorted((q for q in cell.rects if q.layer == "Metal2" and q.y1 - q.y0 > q.x1 - q.x0),
+                       key=lambda q: (q.x0, q.y0)):
+        centre = (rect.x0 + rect.x1) // 2
+        lines.append(f"jumper {rect.net} {centre / 1000:.2f} {rect.y0 / 1000:.3f} {rect.y1 / 1000:.3f} "
+                     f"{'yes' if centre in tracks else 'no'}")
     lines.append("# horizontal Metal2: net, track, reason")
     for net, layer, index, reason in cell.runs:
         lines.append(f"run {net} {layer} {index} {reason}")

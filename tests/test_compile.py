@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lustick import layout, stick
+from lustick import layout, lef, stick
 from lustick.compile import compile_cell
 from lustick.template import HEIGHT, SITE_WIDTH, template
 from lustick.netlist import read_spice
@@ -252,3 +252,37 @@ def test_both_writers_give_the_same_buffer(cells, tmp_path):
     layout.write_gds(cell, tmp_path / "k.gds", writer="klayout")
     layout.write_gds(cell, tmp_path / "g.gds", writer="gdstk")
     assert layout.read_shapes(tmp_path / "k.gds", cell.name) == layout.read_shapes(tmp_path / "g.gds", cell.name)
+
+
+# ------------------------------------------------------------------------------
+# antenna figures
+# ------------------------------------------------------------------------------
+
+def lef_figures(cell):
+    text = lef.cell_lef(cell)
+    figures = {}
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        found = re.search(r"ANTENNA(GATE|DIFF)AREA ([0-9.]+) LAYER Metal1", body)
+        if found:
+            figures[pin] = (found[1], found[2])
+    return figures
+
+
+def test_buffer_gate_areas_by_hand(cells):
+    # A drives m3 alone, 0.7 x 0.13 um; CLK drives m1 (1.4 um), m5, m6, mckp and mckn (0.7 um each)
+    figures = lef_figures(cells["lustick_dycml_buf_1"])
+    assert figures["A"] == ("GATE", "0.091")
+    assert figures["A_N"] == ("GATE", "0.091")
+    assert figures["CLK"] == ("GATE", f"{(1.4 + 4 * 0.7) * 0.13:g}")
+    assert {pin for pin, (kind, _) in figures.items() if kind == "DIFF"} == {"CLKO", "Y", "Y_N"}
+
+
+def test_buffer_gate_areas_follow_the_netlist(cells, tmp_path):
+    netlist = tmp_path / "buf.spice"
+    source = ROOT / "cells" / "lustick_dycml_buf_1" / "lustick_dycml_buf_1.py"
+    subprocess.run([sys.executable, "-m", "lustick.netlist", str(source), "-o", str(netlist)], cwd=ROOT, check=True)
+    devices = read_spice(netlist).devices.values()
+    figures = lef_figures(cells["lustick_dycml_buf_1"])
+    for pin in ("A", "A_N", "CLK"):
+        by_hand = sum(round(d.w * 1000) * round(d.l * 1000) for d in devices if d.g == pin)
+        assert round(float(figures[pin][1]) * 1e6) == by_hand

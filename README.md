@@ -34,11 +34,26 @@ The three commands below are what the Makefile runs for each cell.
 | `python -m lustick.netlist cells/NAME/NAME.py -o build/netlist/NAME.spice` | runs the Hdl21 source in `.venv-hdl21` (or `$LUSTICK_HDL21_PYTHON`) and writes the LVS schematic |
 | `python -m lustick.rules check rules/sg13g2.json` | compares every value, key and source line of the table with the deck; exits 1 on a difference |
 | `python -m lustick.rules write -o rules/sg13g2.json` | regenerates the table from the deck (`make rules`) |
-| `python -m lustick.compile STK SPICE --gds G [--lef L] [--gaps T] [--rules R] [--writer auto\|klayout\|gdstk]` | draws the cell |
+| `python -m lustick.compile STK SPICE --gds G [--lef L] [--gaps T] [--access P] [--rules R] [--writer auto\|klayout\|gdstk]` | draws the cell |
 
-The compiler writes its GDS, LEF and gap record as one set. A compile that fails removes all three, so that no
-output of an earlier run survives it, and three different file names are required. Each gap record line gives the
-rule that placed a column, the rule value, the distance drawn, and `min` where the two are equal.
+The compiler writes its GDS, LEF, gap record and access record as one set. A compile that fails removes them all,
+so that no output of an earlier run survives it, and each must have its own file name. Each gap record line gives the
+rule that placed a column, the rule value, the distance drawn, and `min` where the two are equal. The access record
+(`build/access/NAME.txt`) lists every signal pin's Via1 access points and every horizontal Metal2 run that remains,
+with its net and reason.
+
+The compiler runs in stages, each a function over the cell's shapes in a module of its own: the template
+(`lustick/template.py`) frames every row cell with its rails, NWell and pSD, routing (`lustick/route.py`) draws the
+tracks and joins the terminals, `lustick/notch.py` and `lustick/area.py` close same-net notches and grow short metal
+to its area rule, and `lustick/place.py` sets each column's x. All of them read the rule names from the layer tables
+in `lustick/tables.py`, so a further track layer is added there.
+
+Every signal pin must offer at least two access points. A point is a Via1 on a Metal2 routing track
+(x = 0.24 + k x 0.48 um, at a Metal1 track or half-track in y) whose Metal1 enclosure lies inside the pin and whose
+Metal2, run up or down the track to the cell edge, keeps M2.b from the cell's own Metal2. A cell with a pin of fewer
+points is refused, naming the pin. Pin Metal1 is drawn 0.21 um wide so that a Via1 lands on it, and a column that
+holds a pin strip or in-cell Metal2 is placed on a Metal2 track. The LEF gives each input its `ANTENNAGATEAREA` and
+each output its `ANTENNADIFFAREA`, measured on the drawn gate and diffusion shapes.
 
 A rule table is refused when a value is missing, not a number, zero or negative, or not a whole number of nm. The
 compiler also refuses, naming the stick file, line, device and rule with both values, a finger narrower than
@@ -61,7 +76,7 @@ The cells built so far are listed below.
 | cell | what | state |
 | --- | --- | --- |
 | `lustick_tap` | n+ tie of the NWell to VDD, p+ tie of the substrate to VSS, 0.96 x 3.36 um | drawn, clean in DRC and LVS |
-| `lustick_dycml_buf_1` | DyCML buffer with completion output `CLKO`, first sizes from a hand estimate | drawn, clean in DRC and LVS, not yet simulated |
+| `lustick_dycml_buf_1` | DyCML buffer with completion output `CLKO`, first sizes from a hand estimate, 19.20 x 3.36 um | drawn, clean in DRC and LVS, not yet simulated |
 
 Every row cell is 3.36 um high on the 0.48 um `lustick_site`, with Metal1 rails centred on its top and bottom edges
 and NWell and pSD edges at the same height in every logic cell. Near each side an edge band of 0.11 um holds only
@@ -76,19 +91,24 @@ instance names, one word per gate finger. The example below is an inverter.
 cell inv
 p   mp
 n   mn
-track Y metal2 5
+track Y metal1 4
 ```
 
 Neighbouring devices in a row share diffusion, `|` breaks the diffusion and `.` leaves a gate position empty. Devices
 in the same position of both rows sit in one column, and their gates are joined when they carry the same net.
-`track NET metal1|metal2 K` puts a net on the horizontal track at y = K x 0.42 um. K runs from 1 to 7, the inner
+`track NET metal1 K` puts a net on the horizontal Metal1 track at y = K x 0.42 um. K runs from 1 to 7, the inner
 tracks between the rails, and each net has at most one track line. A cell with a `CLK` port must put it on
-`metal1` track 4. Tracks of one layer may share an index only where their column spans do not overlap. Each terminal
-reaches its track on Metal1 where that crosses no other net, else on Metal2. The file must be UTF-8 without a
-byte-order mark, and `#` starts a comment.
+`metal1` track 4. Tracks of one layer may share an index only where their column spans do not overlap. Metal2 runs
+vertically in the kit's tech LEF, so a horizontal Metal2 track must give its reason, as in
+`track dc metal2 7 because ...`, and the reason is copied to the access record. A layer other than `metal1` and
+`metal2` is refused. Each terminal reaches its track on Metal1 where that crosses no other net, else through a
+vertical Metal2 jumper. A gate alone in its column, or two gates of one net, puts its contact pad on the net's Metal1
+track when that lies between the rows' pads (tracks 3 to 5). The file must be UTF-8 without a byte-order mark, and
+`#` starts a comment.
 
 A file that names a device the netlist lacks, omits one, or joins two nets is refused with its file, line and name.
-A net with terminals in several columns and no track is drawn open and reported, so that LVS shows it.
+A net with terminals in several columns and no track is drawn open and reported, so that LVS shows it. An open
+signal port usually leaves its pin without access points, and is then refused.
 
 ## 5. Adding a cell
 
