@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from lustick.boxes import difference
+from lustick.tables import landing
 from lustick.template import HEIGHT, TRACK_PITCH, m2_tracks
 
 MINIMUM = 2
@@ -24,9 +25,7 @@ class Point:
 
 
 def _landings(rules):
-    r = rules.dbu
-    half = r("V1.a") // 2
-    side, end = half + r("V1.c"), half + r("V1.c1")
+    side, end = landing(rules, "Via1", "Metal1")
     return {"horizontal": (end, side), "vertical": (side, end)}
 
 
@@ -45,7 +44,7 @@ def points(cell, rules):
     """
     r = rules.dbu
     m2_half = r("M2.a") // 2
-    m2_end = r("V1.a") // 2 + r("M2.c1")
+    m2_end = landing(rules, "Via1", "Metal2")[1]
     cut = r("V1.a") // 2
     metal2 = [(q.x0, q.y0, q.x1, q.y1) for q in cell.rects if q.layer == "Metal2"]
     landings = _landings(rules)
@@ -61,16 +60,16 @@ def points(cell, rules):
         found[net] = []
         for x in m2_tracks(cell.width):
             for y in range(Y_STEP, HEIGHT, Y_STEP):
-                landing = next((name for name, (hx, hy) in landings.items()
+                fit = next((name for name, (hx, hy) in landings.items()
                                 if not difference([(x - hx, y - hy, x + hx, y + hy)], shapes)), None)
-                if landing is None:
+                if fit is None:
                     continue
                 if _near((x - cut, y - cut, x + cut, y + cut), vias, r("V1.b")):
                     continue
                 up = not _near((x - m2_half, y - m2_end, x + m2_half, HEIGHT), metal2, r("M2.b"))
                 down = not _near((x - m2_half, 0, x + m2_half, y + m2_end), metal2, r("M2.b"))
                 if up or down:
-                    found[net].append(Point(x, y, landing, "both" if up and down else "up" if up else "down"))
+                    found[net].append(Point(x, y, fit, "both" if up and down else "up" if up else "down"))
     return found
 
 

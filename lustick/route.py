@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from lustick.shapes import Shape, column_shape, conflicts
 from lustick.stick import StickError
-from lustick.tables import TRACK_LAYERS, WIDTH
+from lustick.tables import TRACK_LAYERS, WIDTH, landing
 from lustick.template import HEIGHT, TRACK_PITCH
 
 
@@ -41,21 +41,18 @@ class Routing:
 
 def landing_width(rules):
     """Narrow side of a Via1 landing on Metal1."""
-    r = rules.dbu
-    return r("V1.a") + 2 * r("V1.c")
+    return 2 * landing(rules, "Via1", "Metal1")[0]
 
 
 # ------------------------------------------------------------------------------
 # vias and trial shapes
 # ------------------------------------------------------------------------------
 
-def via(rules, column, y, net, landing="vertical"):
+def via(rules, column, y, net, orientation="vertical"):
     """Via1 with its Metal1 landing; the caller draws the Metal2."""
-    r = rules.dbu
-    half = r("V1.a") // 2
-    side = half + r("V1.c")
-    end = half + r("V1.c1")
-    if landing == "vertical":
+    half = rules.dbu(WIDTH["Via1"]) // 2
+    side, end = landing(rules, "Via1", "Metal1")
+    if orientation == "vertical":
         metal = column_shape("Metal1", net, column, side, y - end, y + end, tag="landing")
     else:
         metal = column_shape("Metal1", net, column, end, y - side, y + side, tag="landing")
@@ -82,9 +79,11 @@ def reach(routing, net, column, y0, y1, target, track_layer):
             routing.add(shape)
         return trial
 
+    below, above = landing(rules, "Via1", "Metal1")[1], landing(rules, "Via1", "Metal2")[1]
+
     # Metal1 all the way
     up = 1 if target > y1 else -1
-    end = target + up * (r("V1.a") // 2 + r("V1.c1") if track_layer == "metal2" else r("M1.a") // 2)
+    end = target + up * (below if track_layer == "metal2" else r("M1.a") // 2)
     low, high = (y1, end) if up > 0 else (end, y0)
     trial = [column_shape("Metal1", net, column, routing.metal1_half(net), low, high)]
     if track_layer == "metal2":
@@ -95,15 +94,14 @@ def reach(routing, net, column, y0, y1, target, track_layer):
         return trial
 
     # Metal2 from a via on the terminal
-    start = min(max(target, y0 + r("V1.a") // 2 + r("V1.c1")), y1 - r("V1.a") // 2 - r("V1.c1"))
-    if y1 - y0 < r("V1.a") + 2 * r("V1.c1"):
+    start = min(max(target, y0 + below), y1 - below)
+    if y1 - y0 < 2 * below:
         start = (y0 + y1) // 2
     trial = via(rules, column, start, net)
     low, high = sorted((start, target))
-    cap = r("V1.a") // 2 + r("M2.c1")
-    trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low - cap, high + cap, tag="jumper"))
+    trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low - above, high + above, tag="jumper"))
     if track_layer == "metal1":
-        trial += via(rules, column, target, net, landing="horizontal")
+        trial += via(rules, column, target, net, orientation="horizontal")
     if not blocked(routing.shapes, rules, trial, column, net):
         for shape in trial:
             routing.add(shape)

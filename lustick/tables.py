@@ -90,3 +90,11 @@ def named():
     for rules in ENCLOSURE.values():
         names |= set(rules)
     return names
+
+
+def landing(rules, cut, metal):
+    """Half sizes (short side, long side) of METAL enclosing one CUT, in nm."""
+    r = rules.dbu
+    half = r(WIDTH[cut]) // 2
+    side, end = ENCLOSURE[(cut, metal)]
+    return half + r(side), half + r(end)
