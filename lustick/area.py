@@ -8,12 +8,23 @@ from lustick.tables import AREA, WIDTH
 from lustick.template import HEIGHT, RAILS, CompileError
 
 
-def fix_area(shapes, rules, names=None):
-    """Extensions that bring every short single-column metal piece to its area rule.
+def stacks(pieces):
+    """Pieces of one column grouped where they touch or overlap in y."""
+    groups = []
+    for piece in sorted(pieces, key=lambda shape: (shape.y0, shape.y1)):
+        if groups and piece.y0 <= max(shape.y1 for shape in groups[-1]):
+            groups[-1].append(piece)
+        else:
+            groups.append([piece])
+    return groups
 
-    A piece is grown along its column toward the row it sits in, else the other
-    way. A net's run across several columns already meets the rule, so pieces it
-    covers are left alone.
+
+def fix_area(shapes, rules, names=None):
+    """Extensions that bring every short single-column metal stack to its area rule.
+
+    A stack is grown along its column toward the row it sits in, else the other
+    way. A stack that touches a run of its net across several columns already
+    meets the rule through it, so it is left alone.
     """
     r = rules.dbu
     drawn = list(shapes)
@@ -25,26 +36,29 @@ def fix_area(shapes, rules, names=None):
             if shape.layer == layer and shape.single:
                 pieces.setdefault((shape.net, shape.c0), []).append(shape)
         for (net, column), group in pieces.items():
-            spans = [s for s in drawn if s.layer == layer and s.net == net and not s.single]
-            if any(s.covers(column) for s in spans) or net in RAILS.values():
+            if net in RAILS.values():
                 continue
-            area = union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in group])
-            if area >= need:
-                continue
-            extra = snap(-(-(need - area) // width), r("grid"))
-            low = min(s.y0 for s in group)
-            high = max(s.y1 for s in group)
-            ends = [(high, high + extra), (low - extra, low)]
-            if (low + high) // 2 < HEIGHT // 2:
-                ends.reverse()
-            for y0, y1 in ends:
-                if not conflicts(drawn, rules, layer, column, y0, y1, net):
-                    grown = column_shape(layer, net, column, width // 2, y0, y1)
-                    drawn.append(grown)
-                    added.append(grown)
-                    break
-            else:
-                where = names[column] if names else column
-                raise CompileError(f"{layer} of {net} in column {where} is under the {area_rule} area "
-                                   f"and cannot grow")
+            runs = [s for s in drawn if s.layer == layer and s.net == net and not s.single and s.covers(column)]
+            for stack in stacks(group):
+                low = min(s.y0 for s in stack)
+                high = max(s.y1 for s in stack)
+                if any(run.y0 <= high and low <= run.y1 for run in runs):
+                    continue
+                area = union_area([(s.dx0, s.y0, s.dx1, s.y1) for s in stack])
+                if area >= need:
+                    continue
+                extra = snap(-(-(need - area) // width), r("grid"))
+                ends = [(high, high + extra), (low - extra, low)]
+                if (low + high) // 2 < HEIGHT // 2:
+                    ends.reverse()
+                for y0, y1 in ends:
+                    if not conflicts(drawn, rules, layer, column, y0, y1, net):
+                        grown = column_shape(layer, net, column, width // 2, y0, y1)
+                        drawn.append(grown)
+                        added.append(grown)
+                        break
+                else:
+                    where = names[column] if names else column
+                    raise CompileError(f"{layer} of {net} in column {where} is under the {area_rule} area "
+                                       f"and cannot grow")
     return added
