@@ -159,8 +159,8 @@ def route(routing, terminals):
         if track is None:
             continue
         y = track.index * TRACK_PITCH
-        for end in ends:
-            reach(routing, net, end.column, end.y0, end.y1, y, track.layer)
+        for group in strap(routing, net, ends, y):
+            _reach_one(routing, net, group, y, track.layer)
 
     # track ends cover the outermost Metal1 or via
     for shape in placed:
@@ -172,6 +172,40 @@ def route(routing, terminals):
         shape.dx1 = max([s.dx1 + (r("M2.c1") if s.layer == "Via1" else 0) for s in ends_at(shape.c1)]
                         + [r("M1.a") // 2])
     return placed
+
+
+def strap(routing, net, ends, target):
+    """Terminals grouped where gate pads of one height in neighbouring gate columns are joined on Metal1.
+
+    A group reaches its track once, so a run of fingers needs one jumper, not one each.
+    """
+    rules = routing.rules
+    half = rules.dbu(WIDTH["Metal1"]) // 2
+    groups = []
+    for end in sorted(ends, key=lambda end: (end.y0, end.column)):
+        last = groups[-1][-1] if groups else None
+        joinable = (last is not None and end.kind == last.kind == "gate" and (end.y0, end.y1) == (last.y0, last.y1)
+                    and not end.y0 <= target <= end.y1 and end.column == last.column + 2)
+        if joinable:
+            link = Shape("Metal1", net, end.y0, end.y1, last.column, -half, end.column, half, tag="strap")
+            joinable = not conflicts(routing.shapes, rules, "Metal1", last.column + 1, end.y0, end.y1, net)
+        if joinable:
+            routing.add(link)
+            groups[-1].append(end)
+        else:
+            groups.append([end])
+    return groups
+
+
+def _reach_one(routing, net, group, target, track_layer):
+    """Reach the track from the first terminal of GROUP that can."""
+    for end in group[:-1]:
+        try:
+            return reach(routing, net, end.column, end.y0, end.y1, target, track_layer)
+        except StickError:
+            continue
+    end = group[-1]
+    return reach(routing, net, end.column, end.y0, end.y1, target, track_layer)
 
 
 def pin_strips(routing, terminals, ports, template):

@@ -14,7 +14,7 @@ from lustick.compile import compile_cell
 from lustick.netlist import parse_spice, read_spice
 from lustick.notch import close_notches
 from lustick.place import place
-from lustick.route import Routing, Terminal, reach, route
+from lustick.route import Routing, Terminal, reach, route, strap
 from lustick.rules import USED, RuleError, Rules
 from lustick.shapes import Shape, column_shape, union_area
 from lustick.tables import AREA, DIRECTION, SPACING, TRACK_LAYERS, WIDTH, named
@@ -312,3 +312,44 @@ def test_next_metal2_track(x, track):
 def test_unknown_track_layer_is_refused(layer):
     with pytest.raises(stick.StickError, match=rf"^x.stk:2: {layer}: not a track layer"):
         stick.parse(f"cell a\ntrack Y {layer} 2\n", "x.stk")
+
+
+# ------------------------------------------------------------------------------
+# straps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pads_in_neighbouring_gate_columns_are_strapped(rules, order):
+    ends = [Terminal(1, 2020, 2180, "gate"), Terminal(3, 2020, 2180, "gate")]
+    if order:
+        ends.reverse()
+    board = routing(rules)
+    groups = strap(board, "a", ends, 2940)
+    assert [[end.column for end in group] for group in groups] == [[1, 3]]
+    link, = board.shapes
+    assert (link.layer, link.c0, link.c1, link.y0, link.y1) == ("Metal1", 1, 3, 2020, 2180)
+
+
+@pytest.mark.parametrize("ends", [
+    [Terminal(1, 2020, 2180, "gate"), Terminal(3, 2025, 2185, "gate")],
+    [Terminal(1, 2020, 2180, "gate"), Terminal(3, 2020, 2180, "diff")],
+    [Terminal(1, 2020, 2180, "gate"), Terminal(4, 2020, 2180, "gate")],
+])
+def test_unlike_terminals_are_not_strapped(rules, ends):
+    board = routing(rules)
+    assert len(strap(board, "a", ends, 2940)) == 2 and not board.shapes
+
+
+def test_strap_never_crosses_another_net(rules):
+    ends = [Terminal(1, 2020, 2180, "gate"), Terminal(3, 2020, 2180, "gate")]
+    for gap, count in ((175, 2), (180, 1)):
+        other = column_shape("Metal1", "b", 2, 80, 2180 + gap, 2800)
+        board = routing(rules, [other])
+        assert len(strap(board, "a", ends, 2940)) == count
+
+
+def test_pads_on_their_track_are_not_strapped(rules):
+    ends = [Terminal(1, 1600, 1760, "gate"), Terminal(3, 1600, 1760, "gate")]
+    board = routing(rules)
+    assert len(strap(board, "a", ends, 1680)) == 2 and not board.shapes
+

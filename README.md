@@ -102,7 +102,8 @@ tracks between the rails, and each net has at most one track line. A cell with a
 vertically in the kit's tech LEF, so a horizontal Metal2 track must give its reason, as in
 `track dc metal2 7 because ...`, and the reason is copied to the access record. A layer other than `metal1` and
 `metal2` is refused. Each terminal reaches its track on Metal1 where that crosses no other net, else through a
-vertical Metal2 jumper. A gate alone in its column, or two gates of one net, puts its contact pad on the net's Metal1
+vertical Metal2 jumper. Gate pads of one net at one height in neighbouring gate columns (the fingers of C1, for
+example) are joined on Metal1 where nothing lies between, and reach the track once. A gate alone in its column, or two gates of one net, puts its contact pad on the net's Metal1
 track when that lies between the rows' pads (tracks 3 to 5). The file must be UTF-8 without a byte-order mark, and
 `#` starts a comment.
 
