@@ -53,7 +53,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - Lowering a spacing that has slack, such as M1.b where the drawn gap is 0.26 um, leaves DRC clean.
      - medium
      - The fault lowers by one 5 nm step a space drawn at its minimum. Every finger has a contact on both sides, so Cnt.f (0.11 um) sets each finger gap and Gat.b never binds. The patch therefore lowers Cnt.f. ``python -m lustick.compile ... --gaps`` writes the rule that set each drawn gap.
-     - ``tests/test_compile.py`` checks from that record that Cnt.f places at least one column at exactly its minimum in the buffer, measures the smallest contact-to-gate distance on the drawn shapes (0.11 um, none below), and holds the recorded distances to that measurement. In the fault run of the signoff run of issue 9, ``spacing_step`` was caught by drc with 48 Cnt.f errors in ``lustick_dycml_buf_1``.
+     - ``tests/test_compile.py`` checks from that record that Cnt.f places at least one column at exactly its minimum in the buffer, measures the smallest contact-to-gate distance on the drawn shapes (0.11 um, none below), and holds the recorded distances to that measurement. In the fault run of the signoff run of issue 10, ``spacing_step`` was caught by drc with 46 Cnt.f errors in ``lustick_dycml_buf_1``.
    * - R7
      - The tap's implants are the inverse of a logic cell's, Metal2 pins at offset 0 fall on cell sides, and an NMOS C1 is in depletion when evaluation starts.
      - medium
@@ -135,7 +135,7 @@ that now cover them.
    * - H3
      - The buffer drew four horizontal Metal2 tracks (``dc``, ``tail``, ``Y``, ``Y_N``) over most of its width and over its own ``A`` and ``Y`` pins, while the kit's tech LEF makes Metal2 vertical, so a router could find no access.
      - high
-     - Every signal pin must offer two Via1 points on the Metal2 tracks at x = 0.24 + k x 0.48 um, clear of the cell's own Metal2, or the cell is refused. Pin Metal1 is 0.21 um wide, and in-cell Metal2 is a vertical jumper on a track. The buffer was rearranged so that ``tail``, ``Y`` and ``Y_N`` run on Metal1. A horizontal Metal2 run needs a stated reason. The buffer keeps one, ``dc`` on track 7, because ``dc`` leaves the middle of the tail switch where the latch's three channel tracks are taken. The buffer grew from 15.36 um to 19.20 um wide.
+     - Every signal pin must offer two Via1 points on the Metal2 tracks at x = 0.24 + k x 0.48 um, clear of the cell's own Metal2, or the cell is refused. Pin Metal1 is 0.21 um wide, and in-cell Metal2 is a vertical jumper on a track. Gate pads of one net in neighbouring columns share one jumper. The buffer was rearranged so that ``tail``, ``Y`` and ``Y_N`` run on Metal1. A horizontal Metal2 run needs a stated reason. The buffer keeps one, ``dc`` on track 7, because ``dc`` leaves the middle of the tail switch where the latch's three channel tracks are taken. The buffer grew from 15.36 um to 19.20 um wide.
      - ``build/access/lustick_dycml_buf_1.txt`` lists 3 to 7 points for each of ``A``, ``A_N``, ``CLK``, ``CLKO``, ``Y`` and ``Y_N``. ``tests/test_access.py`` holds the refused and the passing case cell, and the signoff run of issue 10 passes drc, lvs, lef, abutment and original for both cells. Whether a router reaches every pin is open until the routed block (``lustick:routed``).
    * - H4
      - A finger narrower than Cnt.a + 2 x Cnt.c, a gate of 0.1 um or of 0.133 um, ``m=2``, a second ``track`` line for one net and a zero or negative rule value each compiled and exited 0.
