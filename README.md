@@ -91,7 +91,6 @@ instance names, one word per gate finger. The example below is an inverter.
 cell inv
 p   mp
 n   mn
-track Y metal1 4
 ```
 
 Neighbouring devices in a row share diffusion, `|` breaks the diffusion and `.` leaves a gate position empty. Devices
