@@ -393,7 +393,7 @@ def compile_logic(stick: Stick, netlist, rules) -> Cell:
     shapes += close_notches(shapes, rules)
     try:
         shapes += fix_area(shapes, rules, names)
-        x, binding = place(shapes, len(columns), rules, t.band, aligned_columns(shapes, routing), names)
+        x, binding = place(shapes, len(columns), rules, t.band, aligned_columns(shapes, routing, tracks), names)
     except CompileError as error:
         raise CompileError(f"{where}: {error}") from None
 
@@ -424,9 +424,14 @@ def compile_logic(stick: Stick, netlist, rules) -> Cell:
     return cell
 
 
-def aligned_columns(shapes, routing):
-    """Columns whose Metal2 or pin strip must sit on a Metal2 track."""
-    tracked = {net for net, track in routing.tracks.items() if track.layer == "metal1"}
+def aligned_columns(shapes, routing, tracks):
+    """Columns whose Metal2 or pin strip must sit on a Metal2 track.
+
+    A pin on a Metal1 track across several columns takes its access points along
+    the track. One whose track stays in a single column is too short for a Via1,
+    so its vertical Metal1 is placed on a Metal2 track instead.
+    """
+    tracked = {track.net for track in tracks if track.layer == "Metal1" and not track.single}
     aligned = set()
     for s in shapes:
         if not s.single:

@@ -353,3 +353,10 @@ def test_pads_on_their_track_are_not_strapped(rules):
     board = routing(rules)
     assert len(strap(board, "a", ends, 1680)) == 2 and not board.shapes
 
+
+
+def test_pin_on_a_one_column_track_gets_points(rules):
+    cases = ROOT / "tests" / "cases" / "stick"
+    cell = compile_cell(stick.read(cases / "inv_track.stk"), read_spice(cases / "inv.spice"), rules)
+    assert len(cell.access["Y"]) >= 2
+    assert {point.x for point in cell.access["Y"]} <= set(m2_tracks(cell.width))
