@@ -412,8 +412,9 @@ def compile_logic(stick: Stick, netlist, rules) -> Cell:
             cell.gaps.append(Gap(rule, layers, space, drawn, f"{names[i]}-{names[j]}"))
     cell.rects += frame(t, width)
     _pins(cell, netlist, where)
+    drawn = {s.net for s in tracks}
     cell.runs = [(track.net, track.layer, track.index, track.reason)
-                 for track in stick.tracks if track.reason and track.net in {s.net for s in tracks}]
+                 for track in stick.tracks if track.reason and track.net in drawn]
 
     cell.access = access.points(cell, rules)
     short = [net for net in signals if len(cell.access.get(net, [])) < access.MINIMUM]

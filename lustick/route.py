@@ -186,11 +186,8 @@ def strap(routing, net, ends, target):
         last = groups[-1][-1] if groups else None
         joinable = (last is not None and end.kind == last.kind == "gate" and (end.y0, end.y1) == (last.y0, last.y1)
                     and not end.y0 <= target <= end.y1 and end.column == last.column + 2)
-        if joinable:
-            link = Shape("Metal1", net, end.y0, end.y1, last.column, -half, end.column, half, tag="strap")
-            joinable = not conflicts(routing.shapes, rules, "Metal1", last.column + 1, end.y0, end.y1, net)
-        if joinable:
-            routing.add(link)
+        if joinable and not conflicts(routing.shapes, rules, "Metal1", last.column + 1, end.y0, end.y1, net):
+            routing.add(Shape("Metal1", net, end.y0, end.y1, last.column, -half, end.column, half, tag="strap"))
             groups[-1].append(end)
         else:
             groups.append([end])
@@ -199,13 +196,12 @@ def strap(routing, net, ends, target):
 
 def _reach_one(routing, net, group, target, track_layer):
     """Reach the track from the first terminal of GROUP that can."""
-    for end in group[:-1]:
+    for end in group:
         try:
             return reach(routing, net, end.column, end.y0, end.y1, target, track_layer)
-        except StickError:
-            continue
-    end = group[-1]
-    return reach(routing, net, end.column, end.y0, end.y1, target, track_layer)
+        except StickError as error:
+            failure = error
+    raise failure
 
 
 def pin_strips(routing, terminals, ports, template):
