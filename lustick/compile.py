@@ -77,6 +77,7 @@ def _check_devices(stick: Stick, netlist, rules):
         if len(slots) != device.ng:
             raise StickError(f"{stick.where(slots[0].line)}: {name}: {len(slots)} fingers drawn, the netlist has ng={device.ng}")
         _check_size(f"{stick.where(slots[0].line)}: {name}", device, rules, t)
+        _check_tall(stick, name, device, t)
     if "CLK" in netlist.ports and not any(
             (t.net, t.layer, t.index) == ("CLK", "metal1", CLK_TRACK) for t in stick.tracks):
         raise StickError(f"{stick.where(stick.cell_line)}: CLK must lie on metal1 track {CLK_TRACK}, "
@@ -102,12 +103,28 @@ def _check_size(where, device, rules, t):
     if finger < contact:
         raise CompileError(f"{where}: finger width {finger} nm is below Cnt.a + 2 x Cnt.c = {contact} nm, "
                            f"so no diffusion contact fits")
-    if finger > t.n_top - t.n_bottom:
-        raise CompileError(f"{where}: finger width {finger} nm exceeds the row's {t.n_top - t.n_bottom} nm")
+    if finger > t.row_width and not t.is_tall(MODEL_ROW.get(device.model), finger):
+        raise CompileError(f"{where}: finger width {finger} nm exceeds the row's {t.row_width} nm")
+    if finger > t.tall_width:
+        raise CompileError(f"{where}: finger width {finger} nm exceeds the {t.tall_width} nm of a tall P finger, "
+                           f"whose active keeps {t.tall_rule} = {r(t.tall_rule)} nm inside the NWell edge")
     if length < r("Gat.a"):
         raise CompileError(f"{where}: gate length {length} nm is below Gat.a = {r('Gat.a')} nm")
     if length % grid:
         raise CompileError(f"{where}: gate length {length} nm is not a whole number of {grid} nm grid steps")
+
+
+def _check_tall(stick, name, device, t):
+    """A tall P finger crosses the channel, so the N slot below it must be empty."""
+    finger = drawn_size(device)[0]
+    if not t.is_tall(MODEL_ROW.get(device.model), finger):
+        return
+    for k, slot in enumerate(stick.slots["p"]):
+        below = stick.slots["n"][k].device
+        if slot.device == name and below is not None:
+            raise CompileError(f"{stick.where(slot.line)}: {name}: finger width {finger} nm exceeds the row's "
+                               f"{t.row_width} nm, and a tall finger needs an empty N slot, but {below} "
+                               f"sits below it")
 
 
 def _net_known(netlist, net):
@@ -315,14 +332,18 @@ def _draw_contacts(drawing, stick, c, row, piece, chain, rules, t):
         drawing.terminal(piece.net, c, pad, "diff")
 
 
-def pad_position(t, row, joined, alone, track):
+def pad_position(t, row, joined, alone, track, highest=None):
     """y of a gate's contact pad.
 
     A column with one gate, or with two gates of one net, puts its pad on the
     net's Metal1 track when that lies between the rows' pads. Two gates of
-    different nets keep their own row's pad.
+    different nets keep their own row's pad. A tall finger's pad sits below
+    its active, at most at HIGHEST, on the net's track where that fits and on
+    the N pad track otherwise.
     """
     y = track.index * TRACK_PITCH if track and track.layer == "metal1" else None
+    if highest is not None:
+        return y if y is not None and y <= highest else t.pad_n
     if (joined or alone) and y is not None and t.in_channel(y):
         return y
     if joined:
@@ -340,7 +361,10 @@ def _draw_gate(drawing, c, column, chains, tracks, rules, t):
     for row, device in devices.items():
         width, length = drawn_size(device)
         y0, y1 = t.row_span(row, width)
-        pad = pad_position(t, row, joined, alone, tracks.get(device.g))
+        highest = None
+        if t.is_tall(row, width):
+            highest = y0 - max(pad_half + r("Gat.d"), r("Cnt.a") // 2 + r("Cnt.e"))
+        pad = pad_position(t, row, joined, alone, tracks.get(device.g), highest)
         left, right = halves(length, r("grid"))
         if row == "n":
             bottom, top = y0 - r("Gat.c"), pad

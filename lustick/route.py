@@ -73,13 +73,25 @@ def reach(routing, net, column, y0, y1, target, track_layer):
     """
     rules = routing.rules
     r = rules.dbu
+    below, above = landing(rules, "Via1", "Metal1")[1], landing(rules, "Via1", "Metal2")[1]
     if y0 <= target <= y1:
-        trial = via(rules, column, target, net) if track_layer == "metal2" else []
+        if track_layer == "metal1":
+            return []
+        # A via on the track itself, its landing turned across the column where
+        # the long side comes too close to another net, else a via at an end of
+        # the terminal with Metal2 up or down to the track (a Metal2 track over
+        # a P terminal, for example, whose landing would touch the VDD rail).
+        trials = [via(rules, column, target, net, orientation) for orientation in ("vertical", "horizontal")]
+        for start in (y0 + below, y1 - below):
+            low, high = sorted((start, target))
+            trials.append(via(rules, column, start, net)
+                          + [column_shape("Metal2", net, column, r("M2.a") // 2, low - above, high + above,
+                                          tag="jumper")])
+        trial = next((trial for trial in trials if not blocked(routing.shapes, rules, trial, column, net)),
+                     trials[0])
         for shape in trial:
             routing.add(shape)
         return trial
-
-    below, above = landing(rules, "Via1", "Metal1")[1], landing(rules, "Via1", "Metal2")[1]
 
     # Metal1 all the way
     up = 1 if target > y1 else -1
@@ -94,18 +106,41 @@ def reach(routing, net, column, y0, y1, target, track_layer):
         return trial
 
     # Metal2 from a via on the terminal
-    start = min(max(target, y0 + below), y1 - below)
-    if y1 - y0 < 2 * below:
-        start = (y0 + y1) // 2
-    trial = via(rules, column, start, net)
-    low, high = sorted((start, target))
-    trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low - above, high + above, tag="jumper"))
-    if track_layer == "metal1":
-        trial += via(rules, column, target, net, orientation="horizontal")
-    if not blocked(routing.shapes, rules, trial, column, net):
-        for shape in trial:
-            routing.add(shape)
-        return trial
+    # The start via and the Metal2 end at a Metal1 track may each be turned
+    # across the column. A turned via sits closer to the terminal's end and a
+    # turned Metal2 end keeps M2.b from a Metal2 track just beyond it.
+    side1, end1 = landing(rules, "Via1", "Metal1")
+    side2, end2 = landing(rules, "Via1", "Metal2")
+    for turned_start in (False, True):
+        reach_in = side1 if turned_start else end1
+        start = min(max(target, y0 + reach_in), y1 - reach_in)
+        if y1 - y0 < 2 * reach_in:
+            start = (y0 + y1) // 2
+        for turned_end in (False, True):
+            if turned_end and track_layer != "metal1":
+                continue
+            trial = via(rules, column, start, net, orientation="horizontal" if turned_start else "vertical")
+            ends = []
+            for y, turned in ((start, turned_start), (target, turned_end)):
+                if y == target and y != start and track_layer == "metal2":
+                    # the Metal2 track itself, with no via, closes the jumper
+                    ends.append(r("M2.a") // 2)
+                elif turned:
+                    trial.append(column_shape("Metal2", net, column, end2, y - side2, y + side2, tag="landing"))
+                    ends.append(side2)
+                else:
+                    ends.append(above)
+            if start > target:
+                low, high = target - ends[1], start + ends[0]
+            else:
+                low, high = start - ends[0], target + ends[1]
+            trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low, high, tag="jumper"))
+            if track_layer == "metal1":
+                trial += via(rules, column, target, net, orientation="horizontal")
+            if not blocked(routing.shapes, rules, trial, column, net):
+                for shape in trial:
+                    routing.add(shape)
+                return trial
 
     track = routing.tracks.get(net)
     line = track.line if track else routing.cell_line
@@ -152,6 +187,11 @@ def route(routing, terminals):
                     and not (other.c1 < shape.c0 or shape.c1 < other.c0):
                 raise StickError(f"{routing.where(track.line)}: tracks of {other.net} and {net} overlap "
                                  f"on {track.layer} {track.index}")
+        for column in range(shape.c0, shape.c1 + 1):
+            crossed = conflicts(routing.shapes, routing.rules, shape.layer, column, shape.y0, shape.y1, net)
+            if crossed:
+                raise StickError(f"{routing.where(track.line)}: {net}: {track.layer} {track.index} crosses the "
+                                 f"{shape.layer} of {crossed[0].net} in column {routing.names[column]}")
         placed.append(routing.add(shape))
 
     for net, ends in sorted(terminals.items()):

@@ -25,6 +25,9 @@ M2_PITCH      = 480
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
+# rules that hold a tall P finger's active above the NWell and pSD edge
+TALL_RULES = ("NW.c", "pSD.c", "pSD.i")
+
 
 class CompileError(StickError):
     pass
@@ -45,11 +48,24 @@ class Template:
     nwell_ext: int
     psd_ext: int
     nwell_top: int
+    tall_bottom: int
+    tall_rule: str
 
     def row_span(self, row, width):
         if row == "n":
             return self.n_bottom, self.n_bottom + width
         return self.p_top - width, self.p_top
+
+    @property
+    def row_width(self):
+        return self.n_top - self.n_bottom
+
+    @property
+    def tall_width(self):
+        return self.p_top - self.tall_bottom
+
+    def is_tall(self, row, width):
+        return row == "p" and width > self.row_width
 
     def in_channel(self, y):
         return self.pad_n <= y <= self.pad_p
@@ -91,12 +107,20 @@ def template(rules) -> Template:
     if not low <= well_y <= high:
         raise CompileError(f"template: no room for the NWell edge between {low} and {high} nm")
 
+    # A P finger wider than the row runs down across the channel, as far as the
+    # fixed edge allows, and its gate pad sits below it.
+    tall_rule = max(TALL_RULES, key=r)
+    tall_bottom = snap(well_y + r(tall_rule), grid)
+    if pad_n + max(pad_half + r("Gat.d"), r("Cnt.a") // 2 + r("Cnt.e")) > tall_bottom:
+        raise CompileError(f"template: the N pad track at {pad_n} nm does not fit under a tall finger "
+                           f"from {tall_bottom} nm")
+
     band = band_width(rules)
     return Template(
         rail_half=rail_half, n_bottom=n_bottom, n_top=n_top, p_bottom=p_bottom, p_top=p_top,
         pad_n=pad_n, pad_p=pad_p, well_y=well_y, band=band,
         nwell_ext=r("NW.c") - band, psd_ext=r("pSD.c") - band,
-        nwell_top=p_top + r("NW.c"))
+        nwell_top=p_top + r("NW.c"), tall_bottom=tall_bottom, tall_rule=tall_rule)
 
 
 # ------------------------------------------------------------------------------

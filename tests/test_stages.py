@@ -227,6 +227,46 @@ def test_metal2_jumper_over_another_net(rules):
     assert len(board.shapes) == 1 + 5
 
 
+@pytest.mark.parametrize("index, crosses", [(3, True), (4, False)])
+def test_track_across_another_nets_pad_is_refused(rules, index, crosses):
+    pad = Shape("Metal1", "B", 1180, 1340, 1, -130, 1, 130, tag="gatepad")
+    board = routing(rules, [pad], text=f"cell x\ntrack A metal1 {index}\n")
+    y = index * 420
+    terminals = {"A": [Terminal(0, y - 80, y + 80, "diff"), Terminal(2, y - 80, y + 80, "diff")]}
+    if crosses:
+        with pytest.raises(stick.StickError, match=r"^x.stk:2: A: metal1 3 crosses the Metal1 of B in column G0$"):
+            route(board, terminals)
+    else:
+        assert [track.net for track in route(board, terminals)] == ["A"]
+
+
+def test_via_on_a_terminal_that_spans_a_metal2_track(rules):
+    drawn = reach(routing(rules), "A", 0, 600, 1200, 840, "metal2")
+    assert [shape.layer for shape in drawn] == ["Metal1", "Via1"]
+    landing, cut = drawn
+    assert (cut.y0 + cut.y1) // 2 == 840 and landing.y1 - landing.y0 > landing.dx1 - landing.dx0
+
+
+def test_via_landing_turned_beside_another_track(rules):
+    # track 5 of B lies 170 nm below the long side of an upright landing at 2520
+    board = routing(rules, [Shape("Metal1", "B", 1995, 2205, 0, -500, 2, 500, tag="track")])
+    landing, cut = reach(board, "A", 0, 2410, 3010, 2520, "metal2")
+    assert (cut.y0 + cut.y1) // 2 == 2520
+    assert landing.dx1 - landing.dx0 > landing.y1 - landing.y0
+    assert landing.y0 - 2205 >= rules.dbu("M1.b")
+
+
+def test_via_lower_on_the_terminal_below_the_rail(rules):
+    # a landing at 2940 either way comes within M1.b of the VDD rail
+    rail = Shape("Metal1", "VDD", 3220, 3500, 0, 0, 4, 0, tag="rail")
+    drawn = reach(routing(rules, [rail]), "A", 0, 2410, 3010, 2940, "metal2")
+    assert [shape.layer for shape in drawn] == ["Metal1", "Via1", "Metal2"]
+    landing, cut, jumper = drawn
+    assert (cut.y0 + cut.y1) // 2 == 2410 + 145
+    assert rail.y0 - landing.y1 >= rules.dbu("M1.b")
+    assert jumper.y0 < cut.y0 and jumper.y1 >= 2940 + 145
+
+
 @pytest.mark.parametrize("wide, width", [((), 160), (("A",), 210)])
 def test_wide_net_takes_a_via1_landing(rules, wide, width):
     line, = reach(routing(rules, wide=wide), "A", 0, 400, 600, 1680, "metal1")

@@ -57,8 +57,9 @@ each output its `ANTENNADIFFAREA`, measured on the drawn gate and diffusion shap
 
 A rule table is refused when a value is missing, not a number, zero or negative, or not a whole number of nm. The
 compiler also refuses, naming the stick file, line, device and rule with both values, a finger narrower than
-Cnt.a + 2 x Cnt.c (0.30 um), a finger wider than the row (0.72 um), a gate shorter than Gat.a (0.13 um), a width
-or length off the 5 nm grid, and `m` other than 1 (fingers are given as `ng`).
+Cnt.a + 2 x Cnt.c (0.30 um), an N finger wider than the row (0.72 um), a P finger wider than the row over an N
+device, a P finger wider than the tall limit (1.07 um, the P row's top down to NW.c above the NWell edge), a gate
+shorter than Gat.a (0.13 um), a width or length off the 5 nm grid, and `m` other than 1 (fingers are given as `ng`).
 
 ## 2. Sign-off
 
@@ -95,9 +96,13 @@ n   mn
 
 Neighbouring devices in a row share diffusion, `|` breaks the diffusion and `.` leaves a gate position empty. Devices
 in the same position of both rows sit in one column, and their gates are joined when they carry the same net.
+A P finger wider than the row is drawn tall. Its active runs from the top of the P row down across the channel,
+so the N slot below it must be `.`, and its gate pad sits below the active, on the net's Metal1 track where that
+keeps Gat.d to the active and on track 3 otherwise. The NWell and pSD edges do not move.
 `track NET metal1 K` puts a net on the horizontal Metal1 track at y = K x 0.42 um. K runs from 1 to 7, the inner
 tracks between the rails, and each net has at most one track line. A cell with a `CLK` port must put it on
-`metal1` track 4. Tracks of one layer may share an index only where their column spans do not overlap. Metal2 runs
+`metal1` track 4. Tracks of one layer may share an index only where their column spans do not overlap, and a track
+that crosses the Metal1 of another net, such as the source and drain of a tall finger, is refused. Metal2 runs
 vertically in the kit's tech LEF, so a horizontal Metal2 track must give its reason, as in
 `track dc metal2 7 because ...`, and the reason is copied to the access record. A layer other than `metal1` and
 `metal2` is refused. Each terminal reaches its track on Metal1 where that crosses no other net, else through a
