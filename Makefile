@@ -29,12 +29,13 @@ endif
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/lustick_site.lef
+LOADS    := $(foreach cell,$(CELLS),$(if $(shell grep -l '^MAX_CAPACITANCE_FF' cells/$(cell)/$(cell).py),build/loads/$(cell).sp))
 
-.PHONY: all netlist gds lef views rules check-rules test unit signoff clean
+.PHONY: all netlist gds lef loads views rules check-rules test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef views
+all: gds lef loads views
 
 # ------------------------------------------------------------------------------
 # schematic, from the Hdl21 source
@@ -58,6 +59,15 @@ build/gds/%.gds build/lef/%.lef build/gaps/%.txt build/access/%.txt &: cells/$$*
 build/lef/lustick_site.lef: lustick/lef.py
 	@mkdir -p build/lef
 	$(PYTHON) -m lustick.lef site -o $@
+
+# ------------------------------------------------------------------------------
+# output load limits, read by the benches
+# ------------------------------------------------------------------------------
+loads: $(LOADS)
+
+build/loads/%.sp: cells/$$*/$$*.py lustick/loads.py
+	@mkdir -p build/loads
+	$(PYTHON) -m lustick.loads $< -o $@
 
 # committed copies, held to the fresh build by signoff's rebuilt check
 views: $(LEFS)
@@ -83,10 +93,10 @@ build/rules.ok: rules/sg13g2.json lustick/rules.py
 # ------------------------------------------------------------------------------
 test: unit signoff
 
-unit: gds lef
+unit: gds lef loads
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lef
+signoff: gds lef loads
 	signoff run signoff/lustick.toml
 
 clean:

@@ -21,6 +21,7 @@ from lustick.rules import Rules
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
 LIBRARY = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+CASE_CELLS = ["inv", "nand", "tall_cap"]
 PATCH = ROOT / "tests" / "faults" / "spacing_step.patch"
 BAND = ROOT / "tests" / "cases" / "band" / "reference.txt"
 
@@ -40,7 +41,7 @@ def cells(rules, tmp_path_factory):
         subprocess.run([sys.executable, "-m", "lustick.netlist", str(source), "-o", str(netlist)],
                        cwd=ROOT, check=True)
         built[name] = compile_cell(stick.read(source.with_suffix(".stk")), read_spice(netlist), rules)
-    for name, spice in (("inv", "inv"), ("nand", "nand_open")):
+    for name, spice in (("inv", "inv"), ("nand", "nand_open"), ("tall_cap", "tall_cap")):
         built[name] = compile_cell(stick.read(CASES / f"{name}.stk"), read_spice(CASES / f"{spice}.spice"), rules)
     return built
 
@@ -82,7 +83,7 @@ def test_make_checks_the_rules_before_it_compiles():
 # template
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", LIBRARY + ["inv", "nand"])
+@pytest.mark.parametrize("name", LIBRARY + CASE_CELLS)
 def test_outline_and_rails(cells, rules, name):
     cell = cells[name]
     half = template(rules).rail_half
@@ -98,7 +99,7 @@ def test_well_and_implant_edges_are_fixed(cells, rules):
     edge = template(rules).well_y
     logic = [name for name in LIBRARY if not cells[name].physical_only]
     assert logic
-    for name in logic + ["inv", "nand"]:
+    for name in logic + CASE_CELLS:
         for layer in ("NWell", "pSD"):
             assert region(cells[name], layer).bbox().bottom == edge, (name, layer)
 
@@ -157,7 +158,7 @@ def reference_band(path=BAND):
     return {layer: region.merged() for layer, region in found.items()}
 
 
-@pytest.mark.parametrize("name", LIBRARY + ["inv", "nand"])
+@pytest.mark.parametrize("name", LIBRARY + CASE_CELLS)
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_edge_band_matches_the_reference(cells, rules, name, side):
     reference = reference_band()
@@ -269,11 +270,12 @@ def lef_figures(cell):
 
 
 def test_buffer_gate_areas_by_hand(cells):
-    # A drives m3 alone, 0.7 x 0.13 um; CLK drives m1 (1.4 um), m5, m6, mckp and mckn (0.7 um each)
+    # A drives m3 alone, 0.7 x 0.13 um. CLK drives m1 and mgp2 (1.4 um each), m5, m6, mckp, mckn,
+    # mckp2, mgn2a and mgn2b (0.7 um each) and mckn2 (0.3 um).
     figures = lef_figures(cells["lustick_dycml_buf_1"])
     assert figures["A"] == ("GATE", "0.091")
     assert figures["A_N"] == ("GATE", "0.091")
-    assert figures["CLK"] == ("GATE", f"{(1.4 + 4 * 0.7) * 0.13:g}")
+    assert figures["CLK"] == ("GATE", f"{(2 * 1.4 + 7 * 0.7 + 0.3) * 0.13:g}")
     assert {pin for pin, (kind, _) in figures.items() if kind == "DIFF"} == {"CLKO", "Y", "Y_N"}
 
 

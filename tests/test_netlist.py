@@ -27,23 +27,40 @@ SOURCES = {
 
 # buffer topology, which sizing leaves alone
 BUF_CONNECTIONS = {
-    "m1":   ("sg13_lv_nmos", "tail",  "CLK",   "dc",   "VSS"),
-    "m2":   ("sg13_lv_nmos", "dc",    "clk_n", "VSS",  "VSS"),
-    "m3":   ("sg13_lv_nmos", "Y_N",   "A",     "tail", "VSS"),
-    "m4":   ("sg13_lv_nmos", "Y",     "A_N",   "tail", "VSS"),
-    "m5":   ("sg13_lv_pmos", "Y",     "CLK",   "VDD",  "VDD"),
-    "m6":   ("sg13_lv_pmos", "Y_N",   "CLK",   "VDD",  "VDD"),
-    "m7":   ("sg13_lv_pmos", "Y",     "Y_N",   "VDD",  "VDD"),
-    "m8":   ("sg13_lv_pmos", "Y_N",   "Y",     "VDD",  "VDD"),
-    "c1":   ("sg13_lv_pmos", "VDD",   "dc",    "VDD",  "VDD"),
-    "mckp": ("sg13_lv_pmos", "clk_n", "CLK",   "VDD",  "VDD"),
-    "mckn": ("sg13_lv_nmos", "clk_n", "CLK",   "VSS",  "VSS"),
-    "mcp1": ("sg13_lv_pmos", "dcb",   "dc",    "VDD",  "VDD"),
-    "mcn1": ("sg13_lv_nmos", "dcb",   "dc",    "VSS",  "VSS"),
-    "mcp2": ("sg13_lv_pmos", "CLKO",  "dcb",   "VDD",  "VDD"),
-    "mcn2": ("sg13_lv_nmos", "CLKO",  "dcb",   "VSS",  "VSS"),
+    "m1":     ("sg13_lv_nmos", "tail", "CLK", "dc", "VSS"),
+    "m2":     ("sg13_lv_nmos", "dc", "clk_n", "VSS", "VSS"),
+    "m3":     ("sg13_lv_nmos", "Y_N", "A", "tail", "VSS"),
+    "m4":     ("sg13_lv_nmos", "Y", "A_N", "tail", "VSS"),
+    "m5":     ("sg13_lv_pmos", "Y", "CLK", "VDD", "VDD"),
+    "m6":     ("sg13_lv_pmos", "Y_N", "CLK", "VDD", "VDD"),
+    "m7":     ("sg13_lv_pmos", "Y", "Y_N", "VDD", "VDD"),
+    "m8":     ("sg13_lv_pmos", "Y_N", "Y", "VDD", "VDD"),
+    "c1":     ("sg13_lv_pmos", "VDD", "dc", "VDD", "VDD"),
+    "mckp":   ("sg13_lv_pmos", "clk_n", "CLK", "VDD", "VDD"),
+    "mckn":   ("sg13_lv_nmos", "clk_n", "CLK", "VSS", "VSS"),
+    "md1":    ("sg13_lv_pmos", "det", "Y", "VDD", "VDD"),
+    "md2":    ("sg13_lv_pmos", "det", "Y_N", "VDD", "VDD"),
+    "mdr":    ("sg13_lv_nmos", "det", "clk_n2", "VSS", "VSS"),
+    "mckp2":  ("sg13_lv_pmos", "clk_n2", "CLK", "VDD", "VDD"),
+    "mckn2":  ("sg13_lv_nmos", "clk_n2", "CLK", "VSS", "VSS"),
+    "mgp1":   ("sg13_lv_pmos", "clko_n", "det", "VDD", "VDD"),
+    "mgp2":   ("sg13_lv_pmos", "clko_n", "CLK", "VDD", "VDD"),
+    "mgn1a":  ("sg13_lv_nmos", "clko_n", "det", "stack_a", "VSS"),
+    "mgn2a":  ("sg13_lv_nmos", "stack_a", "CLK", "VSS", "VSS"),
+    "mgn1b":  ("sg13_lv_nmos", "clko_n", "det", "stack_b", "VSS"),
+    "mgn2b":  ("sg13_lv_nmos", "stack_b", "CLK", "VSS", "VSS"),
+    "mop":    ("sg13_lv_pmos", "CLKO", "clko_n", "VDD", "VDD"),
+    "mon":    ("sg13_lv_nmos", "CLKO", "clko_n", "VSS", "VSS"),
 }
 BUF_DEVICES = list(BUF_CONNECTIONS)
+
+# the frozen first-cut copy, whose completion stage sensed dc
+CASE_CONNECTIONS = {name: BUF_CONNECTIONS[name] for name in BUF_DEVICES[:11]} | {
+    "mcp1": ("sg13_lv_pmos", "dcb",  "dc",  "VDD", "VDD"),
+    "mcn1": ("sg13_lv_nmos", "dcb",  "dc",  "VSS", "VSS"),
+    "mcp2": ("sg13_lv_pmos", "CLKO", "dcb", "VDD", "VDD"),
+    "mcn2": ("sg13_lv_nmos", "CLKO", "dcb", "VSS", "VSS"),
+}
 
 # w and l in um with no trailing zeros, counts from 1
 DEVICE_FORMAT = re.compile(
@@ -126,9 +143,9 @@ def test_case_buffer_devices(built):
     schematic = read_spice(built[CASE_BUF])
     assert schematic.ports == ["A", "A_N", "CLK", "CLKO", "Y", "Y_N", "VDD", "VSS"]
     devices = schematic.devices
-    assert list(devices) == BUF_DEVICES
+    assert list(devices) == list(CASE_CONNECTIONS)
     for name, device in devices.items():
-        assert (device.model, device.d, device.g, device.s, device.b) == BUF_CONNECTIONS[name], name
+        assert (device.model, device.d, device.g, device.s, device.b) == CASE_CONNECTIONS[name], name
     assert devices["m1"] == Device("m1", "sg13_lv_nmos", "tail", "CLK", "dc", "VSS", 1.4, 0.13, 2, 1)
     assert devices["m8"] == Device("m8", "sg13_lv_pmos", "Y_N", "Y", "VDD", "VDD", 0.7, 0.13, 1, 1)
     assert devices["c1"] == Device("c1", "sg13_lv_pmos", "VDD", "dc", "VDD", "VDD", 4.2, 1.0, 6, 1)

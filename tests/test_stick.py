@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 from lustick import stick
-from lustick.compile import compile_cell
+from lustick.compile import compile_cell, pad_position
 from lustick.route import Routing, reach
 from lustick.shapes import Shape
 from lustick.netlist import parse_spice, read_spice
 from lustick.rules import Rules
+from lustick.template import template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
@@ -53,11 +54,11 @@ def refusal(sticks, netlist, rules):
 def test_reader_aligns_rows():
     parsed = stick.read(BUFFER)
     assert parsed.cell == "lustick_dycml_buf_1"
-    assert len(parsed.slots["p"]) == len(parsed.slots["n"]) == 16
-    assert parsed.breaks["n"] == {6, 8}
-    assert parsed.breaks["p"] == {8}
-    assert [t.net for t in parsed.tracks][:2] == ["CLK", "clk_n"]
-    assert [(t.net, t.layer) for t in parsed.tracks if t.reason] == [("dc", "metal2")]
+    assert len(parsed.slots["p"]) == len(parsed.slots["n"]) == 27
+    assert parsed.breaks["n"] == {8, 12, 14, 17, 19, 23}
+    assert parsed.breaks["p"] == {2, 4, 8, 12, 14, 17, 19, 20, 23}
+    assert [t.net for t in parsed.tracks][:2] == ["Y", "Y_N"]
+    assert [(t.net, t.layer) for t in parsed.tracks if t.reason] == [("det", "metal2"), ("dc", "metal2")]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -93,18 +94,18 @@ def test_missing_file():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new, message", [
-    ("m5  m6", "m5  m9", "edited.stk:7: m9: no such device in lustick_dycml_buf_1"),
-    ("m5  m6", "m5  . ", "edited.stk:5: m6: device of lustick_dycml_buf_1 missing from the stick diagram"),
+    ("m8 m6 m5 m7", "m8 m9 m5 m7", "edited.stk:9: m9: no such device in lustick_dycml_buf_1"),
+    ("m8 m6 m5 m7", "m8 .  m5 m7", "edited.stk:7: m6: device of lustick_dycml_buf_1 missing from the stick diagram"),
     # after m4 and m1 the run stands at dc, which m3 lacks
-    ("m4  m1  m1  m3", "m4  m1  m3  m1", "edited.stk:8: m1 m3: shared diffusion joins dc to tail/Y_N"),
-    ("c1 c1 c1 c1 c1 c1", "c1 c1 c1 c1 c1 . ", "edited.stk:7: c1: 5 fingers drawn, the netlist has ng=6"),
-    ("track tail   metal1  3", "track tial   metal1  3", "edited.stk:13: tial: no such net in lustick_dycml_buf_1"),
-    ("track tail   metal1  3", "track tail   metal1  8", "edited.stk:13: track 8 is not an inner track"),
-    ("track tail   metal1  3", "track tail   metal1  4", "edited.stk:13: tracks of CLK and tail overlap on metal1 4"),
-    ("track Y      metal1  4", "track Y      metal1  5", "edited.stk:15: tracks of Y and Y_N overlap on metal1 5"),
-    ("track CLK    metal1  4", "track CLK    metal1  3", "edited.stk:5: CLK must lie on metal1 track 4"),
+    ("m4 m1 m1 m3", "m4 m1 m3 m1", "edited.stk:10: m1 m3: shared diffusion joins dc to tail/Y_N"),
+    ("c1 c1 |", "c1 .  |", "edited.stk:9: c1: 1 fingers drawn, the netlist has ng=2"),
+    ("track tail    metal1  3", "track tial    metal1  3", "edited.stk:16: tial: no such net in lustick_dycml_buf_1"),
+    ("track tail    metal1  3", "track tail    metal1  8", "edited.stk:16: track 8 is not an inner track"),
+    ("track tail    metal1  3", "track tail    metal1  4", "edited.stk:16: tracks of CLK and tail overlap on metal1 4"),
+    ("track Y_N     metal1  5", "track Y_N     metal1  3", "edited.stk:13: Y: metal1 3 crosses the Metal1 of Y_N"),
+    ("track CLK     metal1  4", "track CLK     metal1  3", "edited.stk:7: CLK must lie on metal1 track 4"),
     ("cell lustick_dycml_buf_1", "cell lustick_other",
-     "edited.stk:5: stick diagram of lustick_other, netlist of lustick_dycml_buf_1"),
+     "edited.stk:7: stick diagram of lustick_other, netlist of lustick_dycml_buf_1"),
 ])
 def test_refusal(buffer_netlist, rules, old, new, message):
     assert refusal(edited(old, new), buffer_netlist, rules).startswith(message)
@@ -114,7 +115,7 @@ def test_device_in_wrong_row(buffer_netlist, rules):
     text = BUFFER.read_text().replace(" mckp |", " SWAP |", 1).replace(" mckn |", " mckp |", 1)
     text = text.replace(" SWAP |", " mckn |", 1)
     message = refusal(stick.parse(text, "edited.stk"), buffer_netlist, rules)
-    assert message.startswith("edited.stk:7: mckn: a sg13_lv_nmos cannot sit in row p")
+    assert message.startswith("edited.stk:9: mckn: a sg13_lv_nmos cannot sit in row p")
 
 
 def test_unreachable_track(rules):
@@ -160,6 +161,77 @@ def test_finger_width_at_the_row_limit(rules):
 def test_finger_width_past_the_row_limit(rules):
     with pytest.raises(stick.StickError, match=r"inv\.stk:3: mp: finger width 725 nm exceeds the row's 720 nm"):
         compile_cell(stick.read(CASES / "inv.stk"), read_spice(CASES / "inv_725.spice"), rules)
+
+
+def resized(case, device, **sizes):
+    """The netlist of CASE with DEVICE given other sizes, such as w="1.075u"."""
+    text = (CASES / f"{case}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"X{device} "))
+    changed = line
+    for key, value in sizes.items():
+        changed = re.sub(rf" {key}=\S+", f" {key}={value}", changed)
+    return parse_spice(text.replace(line, changed), f"{case}.spice")
+
+
+def test_normal_width_finger_keeps_its_row(rules):
+    t = template(rules)
+    cell = compile_cell(stick.read(CASES / "tall_cap.stk"), read_spice(CASES / "tall_cap.spice"), rules)
+    normal = [(rect.y0, rect.y1) for rect in drawn(cell, "Activ") if rect.y1 - rect.y0 <= t.row_width]
+    assert sorted(normal) == [(t.n_bottom, t.n_bottom + 700), (t.p_top - 700, t.p_top)]
+    pads = [rect for rect in drawn(cell, "Cont", "A")]
+    assert pads and all((rect.y0 + rect.y1) // 2 == t.pad_n for rect in pads)
+
+
+def test_tall_finger_at_the_limit(rules):
+    t = template(rules)
+    cell = compile_cell(stick.read(CASES / "tall_cap.stk"), read_spice(CASES / "tall_cap.spice"), rules)
+    bottom = t.well_y + rules.dbu("NW.c")
+    assert t.p_top - bottom == t.tall_width == 1070
+    (active,) = [rect for rect in drawn(cell, "Activ") if rect.y1 - rect.y0 > t.row_width]
+    assert (active.y0, active.y1) == (bottom, t.p_top)
+
+    # gate pad below the active, on Y's track 4
+    under = [rect for rect in drawn(cell, "Cont", "Y") if active.x0 < rect.x0 and rect.x1 < active.x1]
+    assert [(rect.y0 + rect.y1) // 2 for rect in under] == [4 * 420]
+    pad = max(rect.y1 for rect in drawn(cell, "GatPoly", "Y")
+              if rect.y1 < active.y0 and active.x0 < rect.x0 and rect.x1 < active.x1)
+    assert pad <= active.y0 - rules.dbu("Gat.d")
+
+    # the NWell and pSD edges stay where every row cell has them
+    for layer in ("NWell", "pSD"):
+        assert min(rect.y0 for rect in drawn(cell, layer)) == t.well_y
+
+
+def test_tall_finger_past_the_limit(rules):
+    with pytest.raises(stick.StickError, match=r"tall_cap\.stk:3: mc: finger width 1075 nm exceeds the 1070 nm "
+                                               r"of a tall P finger, whose active keeps NW\.c = 310 nm inside"):
+        compile_cell(stick.read(CASES / "tall_cap.stk"), resized("tall_cap", "mc", w="1.075u"), rules)
+
+
+def test_tall_finger_over_an_n_device(rules):
+    with pytest.raises(stick.StickError, match=r"inv\.stk:3: mp: finger width 1070 nm exceeds the row's 720 nm, "
+                                               r"and a tall finger needs an empty N slot, but mn sits below it"):
+        compile_cell(stick.read(CASES / "inv.stk"), resized("inv", "mp", w="1.07u"), rules)
+
+
+def test_tall_n_finger_is_refused(rules):
+    with pytest.raises(stick.StickError, match=r"inv\.stk:4: mn: finger width 1070 nm exceeds the row's 720 nm$"):
+        compile_cell(stick.read(CASES / "inv.stk"), resized("inv", "mn", w="1.07u"), rules)
+
+
+@pytest.mark.parametrize("index, pad", [(3, 1260), (4, 1680), (5, 1260), (None, 1260)])
+def test_tall_pad_on_its_track_or_the_n_pad_track(rules, index, pad):
+    t = template(rules)
+    highest = t.tall_bottom - rules.dbu("Cnt.a") // 2 - rules.dbu("Cnt.d") - rules.dbu("Gat.d")
+    track = stick.Track("Y", "metal1", index, 1) if index else None
+    assert pad_position(t, "p", False, True, track, highest) == pad
+
+
+def test_track_across_a_tall_column_is_refused(rules):
+    text = (CASES / "tall_cap.stk").read_text().replace("track Y metal1 4", "track Y metal1 5")
+    with pytest.raises(stick.StickError, match=r"^tall_cap\.stk:5: Y: metal1 5 crosses the Metal1 of VDD "
+                                               r"in column D1R"):
+        compile_cell(stick.parse(text, "tall_cap.stk"), read_spice(CASES / "tall_cap.spice"), rules)
 
 
 def test_finger_just_wide_enough_for_a_contact(rules):
@@ -241,7 +313,7 @@ def test_uncontacted_series_node(rules):
 
 def test_cli_failure_leaves_no_files(tmp_path):
     bad = tmp_path / "bad.stk"
-    bad.write_text(BUFFER.read_text().replace("m5  m6", "m5  m9", 1))
+    bad.write_text(BUFFER.read_text().replace("m8 m6 m5 m7", "m8 m9 m5 m7", 1))
     netlist = tmp_path / "buf.spice"
     subprocess.run([sys.executable, "-m", "lustick.netlist", str(BUFFER.with_suffix(".py")), "-o", str(netlist)],
                    cwd=ROOT, check=True)
@@ -276,7 +348,7 @@ def test_failed_compile_removes_an_earlier_output_set(tmp_path, buffer_spice):
     assert all(path.stat().st_size > 0 for path in outputs.values())
 
     bad = tmp_path / "bad.stk"
-    bad.write_text(BUFFER.read_text().replace("m5  m6", "m5  m9", 1))
+    bad.write_text(BUFFER.read_text().replace("m8 m6 m5 m7", "m8 m9 m5 m7", 1))
     result = compile_command(bad, buffer_spice, **outputs)
     assert result.returncode == 1 and "m9: no such device" in result.stderr
     assert not any(path.exists() for path in outputs.values())

@@ -7,61 +7,103 @@ import sys
 import hdl21 as h
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
+# ------------------------------------------------------------------------------
+# load limits, in fF
+# ------------------------------------------------------------------------------
+
+# Charge over swing into each input of the extracted cell, the largest of the
+# four corners, from benches/buf_pins.sp. A and A_N swing between the DyCML
+# levels and CLK rail to rail.
+A_CAP_FF   = 1.1
+A_N_CAP_FF = 1.2
+CLK_CAP_FF = 18.5
+
+# An output drives three inputs of its own kind and 5 fF of routed wire.
+WIRE_FF = 5.0
+MAX_CAPACITANCE_FF = {
+    "Y":    3 * max(A_CAP_FF, A_N_CAP_FF) + WIRE_FF,
+    "Y_N":  3 * max(A_CAP_FF, A_N_CAP_FF) + WIRE_FF,
+    "CLKO": 3 * CLK_CAP_FF + WIRE_FF,
+}
+
 
 @h.module
 class lustick_dycml_buf_1:
     """DyCML buffer after "Hybrid Dynamic Current Mode Logic (H-DyCML) with
-    complementary pass-transistor logic", Section 2, Figure 1.
+    complementary pass-transistor logic", Section 2, Figure 1, with a
+    completion stage that drives CLKO rail to rail.
 
-    These are first sizes from a hand estimate. The load is the Liberty
-    max_capacitance, three buffer inputs at about 0.9 fF of PDN gate each and
-    5 fF of routed wire, so about 8 fF with the drain. The falling output ends
-    near VDD x CL / (CL + C1), so a swing of 0.60 x VDD needs an effective C1
-    of at least 1.5 x CL, or 12 fF. The PMOS model card gives toxo = 1.97 nm,
-    17.5 fF/um2, so the 4.2 um x 1 um gate of c1 holds about 74 fF while it is
-    inverted. It leaves inversion as dc rises toward VDD - |Vth|, so the charge
-    it takes is well below 74 fF x the dc swing. The single-stack ngspice run
-    in section 3 of the design review of the plan gave a swing of 0.73 x VDD
-    with a 4 um x 1 um PMOS C1 and 8 fF loads at slow_0p90V_125C, and 0.52 with
-    2 um x 1 um, which sets c1 at 4.2 um x 1 um. The next issue sizes the cell
-    by simulation.
+    The sizes were chosen by ngspice runs of the schematic at the four corners
+    with the loads of MAX_CAPACITANCE_FF, then cut back where the stick
+    compiler could not route them: the pull-down and the tail switch have the
+    first cut's widths, and the NAND of the completion stage is two stacks of
+    single fingers. benches/buf.sp measures the cell after extraction.
+
+    Charge sharing sets the swing. The falling output ends near
+    VDD x CL / (CL + C1): with CL = MAX_CAPACITANCE_FF["Y"] = 8.6 fF and C1 at
+    its oxide capacitance (8.4 um2 at 17.5 fF/um2, 147 fF), near 0.055 x VDD,
+    a swing of 0.94. Extracted, the swing is 0.81 to 0.82, because C1 leaves
+    inversion as dc rises and the phase ends before the charge has shared out.
     """
 
     A, A_N, CLK = h.Inputs(3)
     CLKO, Y, Y_N = h.Outputs(3)
     VDD, VSS = h.Inouts(2)
 
-    tail, dc, clk_n, dcb = h.Signals(4)
+    tail, dc, clk_n, clk_n2, det, clko_n, stack_a, stack_b = h.Signals(8)
 
     # dynamic current source
-    m1   = LV_NMOS(w=1.40, l=0.13, ng=2)(d=tail,  g=CLK,   s=dc,   b=VSS)
-    m2   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=dc,    g=clk_n, s=VSS,  b=VSS)
+    m1   = LV_NMOS(w=1.40, l=0.13, ng=2)(d=tail,   g=CLK,    s=dc,     b=VSS)
+    m2   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=dc,     g=clk_n,  s=VSS,    b=VSS)
 
     # differential pull-down
-    m3   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=Y_N,   g=A,     s=tail, b=VSS)
-    m4   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=Y,     g=A_N,   s=tail, b=VSS)
+    m3   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=Y_N,    g=A,      s=tail,   b=VSS)
+    m4   = LV_NMOS(w=0.70, l=0.13, ng=1)(d=Y,      g=A_N,    s=tail,   b=VSS)
 
     # precharge and latch
-    m5   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y,     g=CLK,   s=VDD,  b=VDD)
-    m6   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y_N,   g=CLK,   s=VDD,  b=VDD)
-    m7   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y,     g=Y_N,   s=VDD,  b=VDD)
-    m8   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y_N,   g=Y,     s=VDD,  b=VDD)
+    m5   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y,      g=CLK,    s=VDD,    b=VDD)
+    m6   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y_N,    g=CLK,    s=VDD,    b=VDD)
+    m7   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y,      g=Y_N,    s=VDD,    b=VDD)
+    m8   = LV_PMOS(w=0.70, l=0.13, ng=1)(d=Y_N,    g=Y,      s=VDD,    b=VDD)
 
     # C1 is a PMOS gate with source, drain and bulk on VDD, so it stays in
-    # inversion while dc rises from 0 V during evaluation.
-    c1   = LV_PMOS(w=4.20, l=1.00, ng=6)(d=VDD,   g=dc,    s=VDD,  b=VDD)
+    # inversion while dc rises from 0 V during evaluation. Its two 1.05 um
+    # fingers are wider than the P row and reach across the channel.
+    c1   = LV_PMOS(w=2.10, l=4.00, ng=2)(d=VDD,    g=dc,     s=VDD,    b=VDD)
 
-    # local clock inverter
-    mckp = LV_PMOS(w=0.70, l=0.13, ng=1)(d=clk_n, g=CLK,   s=VDD,  b=VDD)
-    mckn = LV_NMOS(w=0.70, l=0.13, ng=1)(d=clk_n, g=CLK,   s=VSS,  b=VSS)
+    # local clock inverter, for m2
+    mckp = LV_PMOS(w=0.70, l=0.13, ng=1)(d=clk_n,  g=CLK,    s=VDD,    b=VDD)
+    mckn = LV_NMOS(w=0.70, l=0.13, ng=1)(d=clk_n,  g=CLK,    s=VSS,    b=VSS)
 
-    # completion, skewed sense of dc
-    mcp1 = LV_PMOS(w=0.70, l=0.13, ng=1)(d=dcb,   g=dc,    s=VDD,  b=VDD)
-    mcn1 = LV_NMOS(w=1.40, l=0.13, ng=2)(d=dcb,   g=dc,    s=VSS,  b=VSS)
+    # Completion detector. It senses the outputs, because C1 ends near the low
+    # output's level, well below the switching point of any gate on it. det
+    # rises once either output has fallen by a PMOS threshold, and is reset
+    # in precharge.
+    md1  = LV_PMOS(w=1.40, l=0.13, ng=2)(d=det,    g=Y,      s=VDD,    b=VDD)
+    md2  = LV_PMOS(w=1.40, l=0.13, ng=2)(d=det,    g=Y_N,    s=VDD,    b=VDD)
+    mdr  = LV_NMOS(w=0.30, l=0.13, ng=1)(d=det,    g=clk_n2, s=VSS,    b=VSS)
 
-    # completion driver
-    mcp2 = LV_PMOS(w=0.70, l=0.13, ng=1)(d=CLKO,  g=dcb,   s=VDD,  b=VDD)
-    mcn2 = LV_NMOS(w=0.70, l=0.13, ng=1)(d=CLKO,  g=dcb,   s=VSS,  b=VSS)
+    # A second clock inverter for mdr keeps clk_n local to each end of the
+    # cell, because no channel track is free to carry it across.
+    mckp2 = LV_PMOS(w=0.70, l=0.13, ng=1)(d=clk_n2, g=CLK,   s=VDD,    b=VDD)
+    mckn2 = LV_NMOS(w=0.30, l=0.13, ng=1)(d=clk_n2, g=CLK,   s=VSS,    b=VSS)
+
+    # CLKO = det AND CLK. Gating by CLK lets CLKO fall two gates after CLK,
+    # whatever the outputs do, so the next stage stops evaluating soon after
+    # this one precharges. det alone is reset only as the low output rises
+    # past a threshold, too late for that. The det inputs are skewed for an
+    # early trip: a narrow PMOS beside wide NMOS. The two NMOS stacks are kept
+    # apart (stack_a, stack_b) so that each shares its diffusion.
+    mgp1 = LV_PMOS(w=0.30, l=0.13, ng=1)(d=clko_n, g=det,    s=VDD,    b=VDD)
+    mgp2 = LV_PMOS(w=1.40, l=0.13, ng=2)(d=clko_n, g=CLK,    s=VDD,    b=VDD)
+    mgn1a = LV_NMOS(w=0.70, l=0.13, ng=1)(d=clko_n, g=det,   s=stack_a, b=VSS)
+    mgn2a = LV_NMOS(w=0.70, l=0.13, ng=1)(d=stack_a, g=CLK,  s=VSS,    b=VSS)
+    mgn1b = LV_NMOS(w=0.70, l=0.13, ng=1)(d=clko_n, g=det,   s=stack_b, b=VSS)
+    mgn2b = LV_NMOS(w=0.70, l=0.13, ng=1)(d=stack_b, g=CLK,  s=VSS,    b=VSS)
+
+    # CLKO driver, sized for MAX_CAPACITANCE_FF["CLKO"]
+    mop  = LV_PMOS(w=2.80, l=0.13, ng=4)(d=CLKO,   g=clko_n, s=VDD,    b=VDD)
+    mon  = LV_NMOS(w=1.40, l=0.13, ng=2)(d=CLKO,   g=clko_n, s=VSS,    b=VSS)
 
 
 if __name__ == "__main__":
