@@ -6,14 +6,15 @@
 * output carries its max_capacitance from the cell's source. The kit's
 * sg13g2_inv_1, driven by the same clock, carries the Y load for ratio_kit.
 * lustick/measure.py reduces buf.txt to the figures. The three parameters
-* below are the specification's and are changed only for the cases of the
-* plan's review (rail inputs, a light load), with signoff sim --at.
+* below hold the specification's levels and load; the cases of the plan's
+* second review (rail inputs, a light load) change them with signoff sim --at.
 
 .include $ROOT/build/loads/lustick_dycml_buf_1.sp
 
 .param low_frac   = 0.4
 .param high_drop  = 0.1
 .param load_scale = 1
+* signoff --at finds a parameter only where a brace opens with its name
 .param vhigh      = {high_drop * (-1) + vdd}
 .param vlow       = {low_frac * vdd}
 

@@ -6,9 +6,10 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 10, in which ``lustick_tap`` and a first cut of ``lustick_dycml_buf_1`` pass the drc, lvs, lef, abutment,
-original, pex and faults checks of the signoff run of issue 10. Section 3 holds the findings on the landed cells
-that issues 9 and 10 repair.
+of issue 11, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
+abutment, original, pex and faults checks of the signoff run of issue 11, and the buffer's benches run after
+extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair, and
+section 4 those on the buffer's circuit and benches.
 
 1. Findings of the design review
 ================================
@@ -28,17 +29,17 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - A DyCML output swings only to about 0.6 x VDD, so 50% delay thresholds and a rail-based logic check are never met.
      - high
      - Levels are stated (section 5.2). The DyCML library takes delay at 70% of VDD and slew from 90% to 50%, and the static cells go in a second library (section 8).
-     - Not built yet. ``lustick:logic``, ``lustick:liberty`` and ``lustick:arcs`` wait for characterisation in issue 5.
+     - The buffer's delays are taken at 0.70 x VDD by ``lustick/measure.py`` (``tests/test_measure.py``). ``lustick:logic``, ``lustick:liberty`` and ``lustick:arcs`` wait for characterisation in issue 12.
    * - R2
      - One spread over evaluation and precharge edges reads 67% on a cell with no data-dependent spread.
      - high
      - Separate fall and rise spread rows from CLK rise and CLK fall, each at most 10% (section 7).
-     - Not built yet. ``lustick:spec:buf_fall_spread`` and ``lustick:spec:buf_rise_spread``, then the same rows of later cells.
+     - ``benches/buf.sp`` prints both. In the signoff run of issue 11 the rise spread is 4.5 to 4.8% and the fall spread 12.6 to 15.0% at three corners (``lustick:spec:buf_fall_spread``, see H2 below).
    * - R3
      - At 0.9 V the C1 node ends at 0.36 to 0.54 V, at or below the next stage's M1 threshold, so a chain clocked from it stalls.
      - high
      - A restoring completion stage drives ``CLKO`` rail to rail, and Liberty has a CLK to ``CLKO`` arc (section 5.1).
-     - Built in the buffer, where a skewed inverter pair on C1's node ``dc`` drives ``CLKO``. LVS of the signoff run of issue 4 matches 15 devices and 8 ports. Not simulated yet: ``lustick:spec:buf_clko``, ``lustick:spec:stbuf_chain``, ``lustick:arcs``.
+     - The buffer senses its outputs (H1 below). ``CLKO`` reaches within 0.005 x VDD of its rails at three corners and stays low at slow_0p90V_125C, where t_c exceeds the 1 ns phase (``lustick:spec:buf_clko``). ``lustick:spec:stbuf_chain`` and ``lustick:arcs`` are not built yet.
    * - R4
      - A CPL network fed by a reduced-swing output has almost no gate drive at slow_0p90V_125C, while benches with rail inputs pass.
      - high
@@ -68,12 +69,12 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - The fall over rise delay of one stack moves from 0.91 to 2.18 over the corners, beyond what one 10% spread allows.
      - high
      - As R2. The ratio of the two edges no longer enters a row.
-     - Not built yet. The rows of R2.
+     - As R2.
    * - B3
      - CLK couples through M5 and M6 and lifts both outputs, so the drop from VDD reads negative on a working cell.
      - medium
      - The drop is taken from the higher of VDD and the level just after the CLK edge (section 7).
-     - Not built yet. ``lustick:spec:buf_high``.
+     - ``lustick/measure.py`` takes the drop from the higher of VDD and the highest level within 50 ps of the CLK edge, and ``tests/test_measure.py`` holds it to hand values with and without the lift. The lift is what makes the buffer miss the row (0.126 to 0.150 V, ``lustick:spec:buf_high``).
    * - B4
      - 22 row cells give 990 side pairs, and an ordinary signoff run lays 500 junctions.
      - medium
@@ -83,8 +84,8 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
 2. Cases of issue 3
 ===================
 
-Issue 3 gave four cases found by reading the plan, and each of them held for the plan. They are to be simulated in
-issue 5, which builds the buffer's benches, except case 3, which needs a CPL cell. The cases are listed below.
+Issue 3 gave four cases found by reading the plan, and each of them held for the plan. Cases 1, 2 and 4 were run on
+the extracted buffer with ``signoff sim`` in issue 11. Case 3 needs a CPL cell. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +100,12 @@ issue 5, which builds the buffer's benches, except case 3, which needs a CPL cel
      - Benches with rail inputs hide the real low input of 0.6 x VDD, at which the PDN device that should be off conducts.
      - high
      - Every bench drives PDN inputs low to 0.40 x VDD with the high side at VDD - 0.10 V, and CPL inputs rail to rail (section 7).
-     - Not simulated yet (``brief:issue3:case1``). ``lustick:spec:buf_swing``, ``lustick:spec:buf_high`` and ``lustick:spec:buf_discharge``.
+     - ``benches/buf.sp`` drives the DyCML levels. With rail inputs (``--at low_frac=0 --at high_drop=0``) the buffer reads ``ratio_kit`` 1.77 against 2.18, t_c 323 against 357 ps and ``high_drop_v`` 0.140 against 0.150 V at typ_1p20V_25C, and at slow_0p90V_125C its ``CLKO`` rises (t_c 956 ps) where at the DyCML levels it does not. Rail inputs would have hidden the slow corner's failure.
    * - 2
      - Logic gates have no completion output, so the self-timed buffer after them spends C1's charge before the data arrives.
      - high
-     - Every gate senses its own C1 and drives ``CLKO`` rail to rail (section 5.1).
-     - Handled in the buffer's circuit, as for R3. Not simulated yet (``brief:issue3:case2``): ``lustick:spec:buf_clko``, ``lustick:spec:buf_cascade`` and ``lustick:spec:stbuf_chain``.
+     - Every gate senses its outputs and drives ``CLKO`` rail to rail (section 5.1).
+     - ``benches/buf_cascade.sp`` clocks each stage by the ``CLKO`` of the one before. It is right in all six cycles at typ_1p20V_25C and in none at the other three corners, where the last stage's ``CLKO`` rises after its clock has fallen (``lustick:spec:buf_cascade``).
    * - 3
      - The completion clock rises with the data and clocks the next cell while its CPL network is still settling.
      - high
@@ -114,7 +115,7 @@ issue 5, which builds the buffer's benches, except case 3, which needs a CPL cel
      - Swing falls with load, so a light bench load passes while Liberty offers loads at which the gate never reaches a valid level.
      - high
      - C1 is sized for the output's Liberty ``max_capacitance`` and the benches run at it (sections 5.1 and 7).
-     - The buffer's C1 is sized by hand for a load of about 8 fF. Not simulated yet (``brief:issue3:case4``): ``lustick:spec:buf_swing`` and ``lustick:liberty``.
+     - ``max_capacitance`` is written once in the cell's source and the benches read it. At a fifth of it (``--at load_scale=0.2``) the swing rises to 0.855 to 0.864, so the swing holds, but the high output's CLK lift grows and ``high_drop_v`` reaches 0.22 to 0.29 V. The project's own rows ``buf_light_swing`` (met) and ``buf_light_high`` (``lustick:spec:buf_light_high``) keep the case.
 
 3. Findings of the first review of the landed cells
 ===================================================
@@ -147,3 +148,51 @@ that now cover them.
      - medium
      - The compiler writes the three as one set and removes all three when any step fails. Outputs that name the same file are refused, and a write error names the output, never its temporary file.
      - ``tests/test_stick.py``: ``test_failed_compile_removes_an_earlier_output_set``, ``test_failed_lef_write_removes_the_fresh_gds``, ``test_error_names_the_real_output_path``, ``test_output_equal_to_the_gds_is_refused``.
+
+4. Findings on the buffer's circuit and benches
+===============================================
+
+Findings H1 and H2 of the first review and H6 to H10 of the review of the changed plan concern the buffer that issue
+11 rebuilds. Figures are from the signoff run of issue 11 and from ``signoff sim`` on the same extracted cell, with
+every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - An inverter on C1's node never switches, because C1 ends below its threshold.
+     - high
+     - Two PMOS on Y and Y_N pull ``det`` up once an output has fallen by a threshold, ``det`` is reset by a clock inverter of its own, and ``CLKO`` = ``det`` AND CLK through a NAND and a driver.
+     - ``CLKO`` rises 357, 617 and 632 ps after CLK at typ_1p20V_25C, slow_1p08V_125C and typ_1p00V_25C, and falls 147, 236 and 219 ps after it. At slow_0p90V_125C it does not rise within the 1 ns phase. Open: ``lustick:spec:buf_clko``.
+   * - H2
+     - C1 took more than half of the buffer.
+     - medium
+     - C1 is 8.4 um2 in two tall fingers of 1.05 x 4.0 um that run across the channel, twice the gate of the first cut's six fingers in less width.
+     - C1 takes about 9 um of the 32.16 um cell (108.1 um2, against 30.8 um2 for the kit's ``sg13g2_dlhq_1``). The completion stage, a second clock inverter and the spacing that the router needs make the rest. ``tests/test_stick.py`` holds the tall finger's limits.
+   * - H6
+     - Each stage of a chain loses t_c - t_r of its phase.
+     - high
+     - ``benches/buf_cascade.sp`` counts a pattern right only when the last stage's ``CLKO`` reaches 0.9 x VDD before its clock falls and its outputs are at the DyCML levels.
+     - 3 x t_c - 2 x t_r is 777 ps at typ_1p20V_25C, where the cascade passes, and 1.38 ns at slow_1p08V_125C, where it fails. Open: ``lustick:spec:buf_cascade``.
+   * - H8
+     - Inputs return high while the next stage still evaluates.
+     - high
+     - ``CLKO`` is gated by CLK, and the cascade bench feeds each stage from a real driver.
+     - At typ_1p20V_25C, where the cascade passes, the last stage's high output is 1.106 V at the fall of its clock, 6 mV inside the DyCML level, as its driver precharges. At the other corners the cascade fails on t_c (H6) before the race can show. A precharge held off until ``CLKO`` has fallen (a PMOS gated by ``CLKO`` in series with M5 and M6) would remove the race and is not built. Open: ``lustick:spec:buf_cascade``.
+   * - H9
+     - The bench load waited for a Liberty file written later.
+     - medium
+     - ``MAX_CAPACITANCE_FF`` in the cell's source is three inputs plus 5 fF of wire, for ``CLKO`` three CLK pins plus 5 fF. ``make`` writes it for the benches.
+     - ``tests/test_benches.py`` holds the bench parameters equal to the source and the source's input capacitance to ``benches/buf_pins.sp`` at all four corners (A 1.068, A_N 1.155, CLK 18.37 fF simulated, against 1.1, 1.2 and 18.5 fF stated).
+   * - H10
+     - An area target below every drawn estimate.
+     - medium
+     - The area is reported beside ``sg13g2_dlhq_1`` and no bar is set.
+     - 108.1 um2, 3.5 times the latch. The first drawing of the completion stage is a router-limited arrangement, and a denser one is open work.
+

@@ -42,7 +42,7 @@ class lustick_dycml_buf_1:
     Charge sharing sets the swing. The falling output ends near
     VDD x CL / (CL + C1): with CL = MAX_CAPACITANCE_FF["Y"] = 8.6 fF and C1 at
     its oxide capacitance (8.4 um2 at 17.5 fF/um2, 147 fF), near 0.055 x VDD,
-    a swing of 0.94. Extracted, the swing is 0.81 to 0.82, because C1 leaves
+    a swing of 0.94. Extracted, the swing is 0.806 to 0.823, because C1 leaves
     inversion as dc rises and the phase ends before the charge has shared out.
     """
 

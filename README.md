@@ -77,7 +77,7 @@ The cells built so far are listed below.
 | cell | what | state |
 | --- | --- | --- |
 | `lustick_tap` | n+ tie of the NWell to VDD, p+ tie of the substrate to VSS, 0.96 x 3.36 um | drawn, clean in DRC and LVS |
-| `lustick_dycml_buf_1` | DyCML buffer with completion output `CLKO`, first sizes from a hand estimate, 19.20 x 3.36 um | drawn, clean in DRC and LVS, not yet simulated |
+| `lustick_dycml_buf_1` | DyCML buffer with a completion output `CLKO` sensed from Y and Y_N and gated by CLK, 32.16 x 3.36 um (108.1 um2) | drawn, clean in DRC and LVS; benches run after extraction, rows open as listed in `signoff/pending` |
 
 Every row cell is 3.36 um high on the 0.48 um `lustick_site`, with Metal1 rails centred on its top and bottom edges
 and NWell and pSD edges at the same height in every logic cell. Near each side an edge band of 0.11 um holds only
@@ -106,7 +106,9 @@ that crosses the Metal1 of another net, such as the source and drain of a tall f
 vertically in the kit's tech LEF, so a horizontal Metal2 track must give its reason, as in
 `track dc metal2 7 because ...`, and the reason is copied to the access record. A layer other than `metal1` and
 `metal2` is refused. Each terminal reaches its track on Metal1 where that crosses no other net, else through a
-vertical Metal2 jumper. Gate pads of one net at one height in neighbouring gate columns (the fingers of C1, for
+vertical Metal2 jumper. A jumper may start in a via turned across the column and may end at a Metal1 track in a
+turned Metal2 landing, which keeps it clear of a Metal2 track on the next index, and it stops flush with a Metal2
+track that it joins. Gate pads of one net at one height in neighbouring gate columns (the fingers of C1, for
 example) are joined on Metal1 where nothing lies between, and reach the track once. A gate alone in its column, or two gates of one net, puts its contact pad on the net's Metal1
 track when that lies between the rows' pads (tracks 3 to 5). The file must be UTF-8 without a byte-order mark, and
 `#` starts a comment.
@@ -115,7 +117,38 @@ A file that names a device the netlist lacks, omits one, or joins two nets is re
 A net with terminals in several columns and no track is drawn open and reported, so that LVS shows it. An open
 signal port usually leaves its pin without access points, and is then refused.
 
-## 5. Adding a cell
+## 5. Testbenches
+
+The buffer's benches are plain ngspice decks in `benches/`, which signoff runs on the extracted cell at every corner.
+Each deck includes `build/loads/NAME.sp`, which `make` writes from the cell's `MAX_CAPACITANCE_FF` with
+`python -m lustick.loads`, so the load limit is given once, in the cell's source. A deck that writes waveforms with
+`wrdata` is reduced to its figures by `python3 -m lustick.measure BENCH`, which runs under signoff's `post` key and
+needs only the standard library.
+
+The benches are listed below.
+
+| bench | does | prints |
+| --- | --- | --- |
+| `buf` | six cycles at 500 MHz (A = 1 0 0 1 1 0) with the inputs at the DyCML levels and every output at its `max_capacitance`, beside the kit's `sg13g2_inv_1` at the same load | `swing_frac`, `high_drop_v`, `discharge_all`, `fall_spread_pct`, `rise_spread_pct`, `clko_rail_frac`, `t_c_ps`, `t_r_ps`, `kit_delay_ps`, `ratio_kit` |
+| `buf_cascade` | a driver buffer, the buffer under test and three loads, each clocked by the `CLKO` of the stage before | `cascade_ok`, `cascade_right`, `cascade_cycles` |
+| `buf_pins` | charge over swing into `A`, `A_N` (DyCML levels) and `CLK` (rail to rail) | `a_ff`, `a_n_ff`, `clk_ff` |
+| `buf_check` | the first two cycles of `buf` at a 1 ps step, read with ngspice's own `.meas` | the per-cycle levels and delays |
+
+`buf_pins` and `buf_check` feed no row. `tests/test_benches.py` runs them with `signoff sim` and holds the input
+capacitance in the cell's source to `buf_pins`, and each figure of `lustick.measure` to its `.meas` reading in
+`buf_check`, at typ_1p20V_25C.
+
+The parameters of `buf` below hold the specification's levels and load. The cases of the plan's second review change
+them with `signoff sim signoff/lustick.toml buf --at NAME=VALUE`, and the project's own rows `buf_light_swing` and
+`buf_light_high` in `signoff/lustick.toml` run `buf` with `load_scale = 0.2`.
+
+| parameter | value | meaning |
+| --- | --- | --- |
+| `low_frac` | 0.4 | low input over vdd |
+| `high_drop` | 0.1 | V below vdd of the high input |
+| `load_scale` | 1 | output loads over `max_capacitance` |
+
+## 6. Adding a cell
 
 A new cell needs a folder `cells/NAME/` with `NAME.py`, an Hdl21 module of the same name with directed ports and
 `VDD`, `VSS` as inouts, and `NAME.stk`. The Makefile and the tests take the cell list from `cells/*/`, so the cell
@@ -123,7 +156,7 @@ is built and checked against the edge band at once. It must also be added to `ce
 which a test holds equal to that list, and its row and fault entries in `signoff/pending` are removed as signoff
 starts to pass them.
 
-## 6. Repository
+## 7. Repository
 
 | path | holds |
 | --- | --- |
@@ -131,6 +164,9 @@ starts to pass them.
 | `lustick/stick.py`, `lustick/compile.py` | stick reader and compiler |
 | `lustick/layout.py`, `lustick/lef.py`, `lustick/boxes.py` | GDS writer (`klayout.db`, with `gdstk` as fallback), LEF writer and its rectangle sets |
 | `lustick/netlist.py` | runs a cell's Hdl21 source in `.venv-hdl21` and writes its LVS schematic |
+| `lustick/loads.py` | reads `MAX_CAPACITANCE_FF` from a cell's source and writes it as ngspice parameters |
+| `lustick/measure.py` | reduces the benches' `wrdata` tables to their figures, standard library only |
+| `benches/` | ngspice decks for signoff's `[[bench]]` entries |
 | `cells/NAME/` | Hdl21 source and stick diagram of each cell |
 | `lef/` | committed LEF of every cell and of the site, held to the fresh build by signoff's rebuilt check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
