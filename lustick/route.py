@@ -73,7 +73,8 @@ def reach(routing, net, column, y0, y1, target, track_layer):
     """
     rules = routing.rules
     r = rules.dbu
-    below, above = landing(rules, "Via1", "Metal1")[1], landing(rules, "Via1", "Metal2")[1]
+    side1, below = landing(rules, "Via1", "Metal1")
+    side2, above = landing(rules, "Via1", "Metal2")
     if y0 <= target <= y1:
         if track_layer == "metal1":
             return []
@@ -108,32 +109,29 @@ def reach(routing, net, column, y0, y1, target, track_layer):
     # Metal2 from a via on the terminal
     # The start via and the Metal2 end at a Metal1 track may each be turned
     # across the column. A turned via sits closer to the terminal's end and a
-    # turned Metal2 end keeps M2.b from a Metal2 track just beyond it.
-    side1, end1 = landing(rules, "Via1", "Metal1")
-    side2, end2 = landing(rules, "Via1", "Metal2")
+    # turned Metal2 end keeps M2.b from a Metal2 track just beyond it. At a
+    # Metal2 track the jumper stops flush with the track, which closes it.
     for turned_start in (False, True):
-        reach_in = side1 if turned_start else end1
+        reach_in = side1 if turned_start else below
         start = min(max(target, y0 + reach_in), y1 - reach_in)
         if y1 - y0 < 2 * reach_in:
             start = (y0 + y1) // 2
-        for turned_end in (False, True):
-            if turned_end and track_layer != "metal1":
-                continue
+        for turned_end in (False, True) if track_layer == "metal1" else (False,):
             trial = via(rules, column, start, net, orientation="horizontal" if turned_start else "vertical")
-            ends = []
-            for y, turned in ((start, turned_start), (target, turned_end)):
-                if y == target and y != start and track_layer == "metal2":
-                    # the Metal2 track itself, with no via, closes the jumper
-                    ends.append(r("M2.a") // 2)
-                elif turned:
-                    trial.append(column_shape("Metal2", net, column, end2, y - side2, y + side2, tag="landing"))
-                    ends.append(side2)
-                else:
-                    ends.append(above)
-            if start > target:
-                low, high = target - ends[1], start + ends[0]
+            start_end = side2 if turned_start else above
+            if turned_start:
+                trial.append(column_shape("Metal2", net, column, above, start - side2, start + side2, tag="landing"))
+            if track_layer == "metal2":
+                target_end = r("M2.a") // 2
+            elif turned_end:
+                target_end = side2
+                trial.append(column_shape("Metal2", net, column, above, target - side2, target + side2, tag="landing"))
             else:
-                low, high = start - ends[0], target + ends[1]
+                target_end = above
+            if start > target:
+                low, high = target - target_end, start + start_end
+            else:
+                low, high = start - start_end, target + target_end
             trial.append(column_shape("Metal2", net, column, r("M2.a") // 2, low, high, tag="jumper"))
             if track_layer == "metal1":
                 trial += via(rules, column, target, net, orientation="horizontal")
