@@ -31,7 +31,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/lustick_site.lef
 LOADS    := $(foreach cell,$(CELLS),$(if $(shell grep -l '^MAX_CAPACITANCE_FF' cells/$(cell)/$(cell).py),build/loads/$(cell).sp))
 
-.PHONY: all netlist gds lef loads views rules check-rules test unit signoff clean
+.PHONY: all netlist gds lef loads views rules check-rules test unit signoff extract extracted-test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -83,21 +83,51 @@ rules:
 # every compile waits for the table to match the deck
 check-rules: build/rules.ok
 
-build/rules.ok: rules/sg13g2.json lustick/rules.py
+# The stamp holds the deck folder it was checked against. A stamp from another
+# PDK_ROOT, or a kit with no deck files, sends the check round again.
+DECK       := $(abspath $(PDK_ROOT))/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks
+DECK_FILES := $(shell find $(DECK) -type f \( -name '*.drc' -o -name sg13g2_tech_default.json \) 2>/dev/null)
+
+ifeq ($(DECK_FILES),)
+RULES_AGAIN := FORCE
+else ifneq ($(shell cat build/rules.ok 2>/dev/null),$(DECK))
+RULES_AGAIN := FORCE
+endif
+
+build/rules.ok: rules/sg13g2.json lustick/rules.py $(DECK_FILES) $(RULES_AGAIN)
 	@mkdir -p build
 	$(PYTHON) -m lustick.rules check rules/sg13g2.json
-	@touch $@
+	@echo '$(DECK)' > $@
+
+.PHONY: FORCE
+FORCE:
 
 # ------------------------------------------------------------------------------
 # tests, then sign-off
 # ------------------------------------------------------------------------------
-test: unit signoff
+# The tests of tests/extracted run the project's own ngspice decks on the
+# extracted cells and read the sign-off's figures, so they follow it.
+test: unit signoff extracted-test
 
 unit: gds lef loads
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/extracted
 
 signoff: gds lef loads
 	signoff run signoff/lustick.toml
+
+extracted-test: extract
+	$(PYTHON) -m pytest -q tests/extracted
+
+# ------------------------------------------------------------------------------
+# extracted netlists, for the project's own ngspice runs
+# ------------------------------------------------------------------------------
+KIT_CELLS := sg13g2_inv_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/lustick.toml
+	signoff extract signoff/lustick.toml $(CELLS) $(KIT_CELLS)
 
 clean:
 	rm -rf build

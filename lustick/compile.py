@@ -7,6 +7,7 @@ from pathlib import Path
 
 from lustick import access
 from lustick.area import fix_area
+from lustick.files import identity
 from lustick.geometry import Cell, Gap, Pin, Rect, halves, snap
 from lustick.notch import close_notches
 from lustick.place import place
@@ -551,6 +552,25 @@ def gap_record(cell):
     return "".join(line + "\n" for line in lines)
 
 
+def output_refusal(outputs, inputs):
+    """Why the named outputs cannot be written, or None.
+
+    OUTPUTS maps each option to its path and INPUTS maps each input's identity
+    to what it holds.
+    """
+    taken = {}
+    for option, path in outputs.items():
+        key = identity(path)
+        if key in inputs:
+            return f"{option} {path}: this is the input {inputs[key]}, so it is left unchanged"
+        if key in taken:
+            return f"{option} {path}: same file as {taken[key]}, but the outputs must name different files"
+        if path.is_dir():
+            return f"{option} {path}: a folder, not a file"
+        taken[key] = option
+    return None
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -569,19 +589,40 @@ def main(argv=None):
     parser.add_argument("--lef", help="abstract to write")
     parser.add_argument("--gaps", help="record of the rule that placed each column")
     parser.add_argument("--access", help="record of the pins' Via1 access points")
-    parser.add_argument("--writer", default="auto", choices=("auto", "klayout", "gdstk"),
+    parser.add_argument("--writer", default="auto", metavar="{auto,klayout,gdstk}",
                         help="GDS writer; auto takes klayout.db when it imports")
     args = parser.parse_args(argv)
 
     # one output set, written whole or not at all
-    outputs = [Path(name) for name in (args.gds, args.lef, args.gaps, args.access) if name]
-    if len({path.resolve() for path in outputs}) != len(outputs):
-        print("lustick.compile: --gds, --lef, --gaps and --access must name different files", file=sys.stderr)
-        return 2
+    inputs = {identity(args.stick): "stick diagram", identity(args.netlist): "netlist",
+              identity(args.rules): "rule table"}
+    outputs = {option: Path(name) for option, name in
+               (("--gds", args.gds), ("--lef", args.lef), ("--gaps", args.gaps), ("--access", args.access))
+               if name is not None}
 
     def discard():
-        for path in outputs:
-            path.unlink(missing_ok=True)
+        for path in outputs.values():
+            if not path.is_file() or identity(path) in inputs:
+                continue
+            try:
+                path.unlink()
+            except OSError as error:
+                print(f"lustick.compile: {path}: cannot remove this earlier output ({error.strerror})",
+                      file=sys.stderr)
+
+    def refuse(message):
+        discard()
+        print(f"lustick.compile: {message}", file=sys.stderr)
+        return 2
+
+    # refusals before compiling
+    refusal = output_refusal(outputs, inputs)
+    if refusal:
+        return refuse(refusal)
+    try:
+        layout.chosen_writer(args.writer)
+    except ValueError as error:
+        return refuse(str(error))
 
     try:
         cell = compile_cell(sticks.read(args.stick), read_spice(args.netlist), Rules.load(args.rules))

@@ -39,3 +39,15 @@ def write_text(path, text, encoding="utf-8"):
     with replacing(path) as temporary:
         with open(temporary, "w", encoding=encoding, newline="\n") as stream:
             stream.write(text)
+
+
+def identity(path):
+    """Device and inode of an existing file, else its resolved name.
+
+    Two spellings of one file, through ./, .. or a symlink, give the same value.
+    """
+    try:
+        status = os.stat(path)
+    except OSError:
+        return os.path.realpath(path)
+    return status.st_dev, status.st_ino

@@ -130,12 +130,21 @@ def _write_gdstk(name, boxes, texts, path):
     library.write_gds(str(path), timestamp=STAMP)
 
 
-def write_gds(cell, path, writer="klayout"):
+def chosen_writer(writer):
+    """The writer that WRITER stands for, once it is known to work here."""
     if writer not in WRITERS:
-        raise ValueError(f"unknown GDS writer {writer!r}; use one of {', '.join(WRITERS)}")
-    boxes, texts = drawing(cell)
+        raise ValueError(f"unknown GDS writer {writer!r}, use one of {', '.join(WRITERS)}")
     if writer == "auto":
-        writer = "klayout" if _klayout_available() else "gdstk"
+        return "klayout" if _klayout_available() else "gdstk"
+    if writer == "klayout" and not _klayout_available():
+        raise ValueError("GDS writer 'klayout' needs klayout.db, which does not import here, "
+                         "so use gdstk or auto")
+    return writer
+
+
+def write_gds(cell, path, writer="klayout"):
+    writer = chosen_writer(writer)
+    boxes, texts = drawing(cell)
     emit = _write_klayout if writer == "klayout" else _write_gdstk
 
     with replacing(path) as temporary:

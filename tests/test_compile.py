@@ -2,6 +2,7 @@
 # tests/test_compile.py : template, edge bands and recorded gaps
 # ==============================================================================
 
+import os
 import re
 import shutil
 import subprocess
@@ -77,6 +78,36 @@ def test_make_checks_the_rules_before_it_compiles():
     check = next(i for i, line in enumerate(lines) if "lustick.rules check" in line)
     compile_ = next(i for i, line in enumerate(lines) if "lustick.compile" in line)
     assert check < compile_
+
+
+def test_make_checks_the_rules_against_the_kit_it_is_given(tmp_path):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert (kit / "ihp-sg13g2").is_dir(), f"no ihp-sg13g2 under {kit}"
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    shutil.copy(ROOT / "Makefile", copy)
+    for folder in ("lustick", "cells", "rules"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    empty = tmp_path / "empty"
+    empty.mkdir()
+
+    def make(pdk_root):
+        tools = [f"PYTHON={sys.executable}", f"HDL21_PYTHON={ROOT / '.venv-hdl21' / 'bin' / 'python'}"]
+        return subprocess.run(["make", *tools], cwd=copy, env=dict(os.environ, PDK_ROOT=str(pdk_root)),
+                              capture_output=True, text=True, timeout=600)
+
+    # a good build leaves its stamp and layouts
+    built = make(kit)
+    assert built.returncode == 0, built.stdout + built.stderr
+    assert (copy / "build" / "rules.ok").is_file()
+    for name in LIBRARY:
+        assert (copy / "build" / "gds" / f"{name}.gds").stat().st_size > 0, name
+
+    # the stamp of the real kit does not stand for an empty one
+    again = make(empty)
+    assert again.returncode != 0, again.stdout
+    assert f"{empty}/ihp-sg13g2/" in again.stderr, again.stderr
+    assert "lustick.compile" not in again.stdout
 
 
 # ------------------------------------------------------------------------------

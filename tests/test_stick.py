@@ -379,4 +379,6 @@ def test_output_equal_to_the_gds_is_refused(tmp_path, buffer_spice, option):
     result = compile_command(BUFFER, buffer_spice, **{"gds": gds, option: same})
     assert result.returncode == 2
     assert "must name different files" in result.stderr
-    assert gds.read_text() == "earlier run\n"
+
+    # refused before compiling, and still no earlier output survives
+    assert not gds.exists()
