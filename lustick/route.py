@@ -44,9 +44,9 @@ def landing_width(rules):
     return 2 * landing(rules, "Via1", "Metal1")[0]
 
 
-# ------------------------------------------------------------------------------
-# vias and trial shapes
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# Vias and trial shapes
+# ==============================================================================
 
 def via(rules, column, y, net, orientation="vertical"):
     """Via1 with its Metal1 landing; the caller draws the Metal2."""
@@ -59,10 +59,25 @@ def via(rules, column, y, net, orientation="vertical"):
     return [metal, column_shape("Via1", net, column, half, y - half, y + half)]
 
 
+def crossings(shapes, rules, trials, column, net):
+    """Layer and net of each other net's shape that the trials come too close to, once each."""
+    found = {}
+    for trial in trials:
+        for shape in trial:
+            if shape.layer in ("Metal1", "Metal2", "Via1"):
+                for other in conflicts(shapes, rules, shape.layer, column, shape.y0, shape.y1, net):
+                    found.setdefault((other.layer, other.net), None)
+    return list(found)
+
+
 def blocked(shapes, rules, trial, column, net):
-    return any(shape.layer in ("Metal1", "Metal2", "Via1")
-               and conflicts(shapes, rules, shape.layer, column, shape.y0, shape.y1, net)
-               for shape in trial)
+    return bool(crossings(shapes, rules, [trial], column, net))
+
+
+def net_line(routing, net):
+    """Stick line of NET's track, else of the cell."""
+    track = routing.tracks.get(net)
+    return track.line if track else routing.cell_line
 
 
 def reach(routing, net, column, y0, y1, target, track_layer):
@@ -88,8 +103,13 @@ def reach(routing, net, column, y0, y1, target, track_layer):
             trials.append(via(rules, column, start, net)
                           + [column_shape("Metal2", net, column, r("M2.a") // 2, low - above, high + above,
                                           tag="jumper")])
-        trial = next((trial for trial in trials if not blocked(routing.shapes, rules, trial, column, net)),
-                     trials[0])
+        trial = next((trial for trial in trials if not blocked(routing.shapes, rules, trial, column, net)), None)
+        if trial is None:
+            crossed = " and ".join(f"the {layer} of {other}"
+                                   for layer, other in crossings(routing.shapes, rules, trials, column, net))
+            raise StickError(f"{routing.where(net_line(routing, net))}: {net}: column {routing.names[column]} "
+                             f"cannot land a Via1 on its track at y = {target / 1000:.2f} um without "
+                             f"crossing {crossed}")
         for shape in trial:
             routing.add(shape)
         return trial
@@ -140,15 +160,13 @@ def reach(routing, net, column, y0, y1, target, track_layer):
                     routing.add(shape)
                 return trial
 
-    track = routing.tracks.get(net)
-    line = track.line if track else routing.cell_line
-    raise StickError(f"{routing.where(line)}: {net}: column {routing.names[column]} cannot reach "
-                     f"y = {target / 1000:.2f} um on metal1 or metal2 without crossing another net")
+    raise StickError(f"{routing.where(net_line(routing, net))}: {net}: column {routing.names[column]} "
+                     f"cannot reach y = {target / 1000:.2f} um on metal1 or metal2 without crossing another net")
 
 
-# ------------------------------------------------------------------------------
-# nets
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# Nets
+# ==============================================================================
 
 def track_shape(routing, net, track, columns):
     r = routing.rules.dbu

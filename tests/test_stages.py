@@ -247,6 +247,16 @@ def test_via_on_a_terminal_that_spans_a_metal2_track(rules):
     assert (cut.y0 + cut.y1) // 2 == 840 and landing.y1 - landing.y0 > landing.dx1 - landing.dx0
 
 
+def test_blocked_via_on_a_spanning_terminal_is_refused(rules):
+    # B's Metal1 lies within M1.b of every landing the terminal offers
+    other = Shape("Metal1", "B", 700, 980, 0, -500, 0, 500)
+    board = routing(rules, [other])
+    with pytest.raises(stick.StickError, match=r"^x\.stk:1: A: column D0 cannot land a Via1 on its track at "
+                                               r"y = 0\.84 um without crossing the Metal1 of B$"):
+        reach(board, "A", 0, 600, 1200, 840, "metal2")
+    assert board.shapes == [other]
+
+
 def test_via_landing_turned_beside_another_track(rules):
     # track 5 of B lies 170 nm below the long side of an upright landing at 2520
     board = routing(rules, [Shape("Metal1", "B", 1995, 2205, 0, -500, 2, 500, tag="track")])
