@@ -1,16 +1,8 @@
 * lustick_dycml_buf_1: evaluation, precharge and completion at max_capacitance
-*
-* Six cycles at 500 MHz with A = 1 0 0 1 1 0. The inputs are driven as a
-* lustick gate drives them: both at vdd - 0.1 V in precharge, then one falls to
-* 0.4 x vdd halfway through precharge and returns high as CLK falls. Every
-* output carries its max_capacitance from the cell's source. The kit's
-* sg13g2_inv_1, driven by the same clock, carries the Y load for ratio_kit.
-* lustick/measure.py reduces buf.txt to the figures. The three parameters
-* below hold the specification's levels and load; the cases of the plan's
-* second review (rail inputs, a light load) change them with signoff sim --at.
 
 .include $ROOT/build/loads/lustick_dycml_buf_1.sp
 
+* ---- input levels and load ----
 .param low_frac   = 0.4
 .param high_drop  = 0.1
 .param load_scale = 1
@@ -23,6 +15,8 @@ Vdd   VDD  0  {vdd}
 Vclk  CLK  0  pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
 
 * ---- data, A = 1 0 0 1 1 0 ----
+* Both inputs sit high in precharge. The low side falls halfway through
+* precharge and returns as CLK falls, as a driving stage's outputs do.
 Va    A    0  pwl(0 {vhigh}
 +               2.5n {vhigh}  2.52n {vlow}   4n {vlow}    4.02n {vhigh}
 +               4.5n {vhigh}  4.52n {vlow}   6n {vlow}    6.02n {vhigh}
@@ -38,7 +32,7 @@ Cy    Y     0  {load_scale * cload_y}
 Cy_n  Y_N   0  {load_scale * cload_y_n}
 Cclko CLKO  0  {cload_clko}
 
-* ---- kit reference ----
+* ---- kit reference, same clock and load ----
 Xkit  kout CLK VDD 0  sg13g2_inv_1
 Ckit  kout  0  {load_scale * cload_y}
 

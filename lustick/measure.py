@@ -23,6 +23,7 @@ CLKO_REACH     = 0.90     # of vdd, least CLKO must reach in evaluation
 
 BUF_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(a)", "v(a_n)", "v(y)", "v(y_n)",
                "v(clko)", "v(kout)")
+COMPLETION_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(clko)")
 CASCADE_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(a)", "v(a_n)", "v(clk2)", "v(clk3)",
                    "v(y3)", "v(y3_n)", "v(clko3)")
 
@@ -73,6 +74,9 @@ def read_table(path, required=("time",)):
         raise MeasureError(f"{path}: {error.strerror or error}") from None
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    # SPICE comment lines above the header name a committed record's generator
+    while numbered and numbered[0][1][0].startswith("*"):
+        numbered.pop(0)
     if not numbered:
         raise MeasureError(f"{path}: empty file")
 
@@ -204,9 +208,9 @@ def clock_cycles(table, name, vdd):
     edges = crossings(times, table[name], CLOCK_LEVEL * vdd)
     cycles = []
     for index, (t, rising) in enumerate(edges[:-1]):
-        fall = edges[index + 1][0]
-        if not rising or fall >= times[-1]:
+        if not rising:
             continue
+        fall = edges[index + 1][0]
         end = edges[index + 2][0] if index + 2 < len(edges) else math.inf
         cycles.append(Cycle(len(cycles) + 1, t, fall, end))
     if len(cycles) < 2:
@@ -237,7 +241,7 @@ class Figures(dict):
 
     def put(self, name, compute, gaps):
         if gaps:
-            more = f", and in {len(gaps) - 1} more cycles" if len(gaps) > 1 else ""
+            more = {1: "", 2: ", and in 1 more cycle"}.get(len(gaps), f", and in {len(gaps) - 1} more cycles")
             self.missing[name] = gaps[0] + more
         else:
             self[name] = compute()
@@ -274,7 +278,7 @@ def buf_figures(table):
     kout = table["v(kout)"]
 
     swings, drops = [], []
-    falls, rises, completions, resets, kit = Delays(), Delays(), Delays(), Delays(), Delays()
+    falls, rises, kit = Delays(), Delays(), Delays()
     discharged = True
     for cycle in cycles:
         if logic_a(table, cycle, vdd) == 0:
@@ -284,10 +288,11 @@ def buf_figures(table):
         discharging, staying = table[low], table[high]
 
         # levels at the clock fall
-        y = value_at(times, table["v(y)"], cycle.fall)
-        y_n = value_at(times, table["v(y_n)"], cycle.fall)
-        swings.append(abs(y - y_n) / vdd)
-        if not value_at(times, discharging, cycle.fall) < level <= value_at(times, staying, cycle.fall):
+        # The swing keeps its sign, so an output pair that discharges the wrong side reads negative.
+        low_end = value_at(times, discharging, cycle.fall)
+        high_end = value_at(times, staying, cycle.fall)
+        swings.append((high_end - low_end) / vdd)
+        if not low_end < level <= high_end:
             discharged = False
 
         # high output in evaluation
@@ -301,10 +306,6 @@ def buf_figures(table):
                    f"{low} does not fall through {level:.4g} V before CLK falls {where}")
         rises.take(crossing(times, discharging, level, True, cycle.fall, cycle.end), cycle.fall,
                    f"{low} does not rise through {level:.4g} V after CLK falls {where}")
-        completions.take(crossing(times, clko, half, True, cycle.rise, cycle.end), cycle.rise,
-                         f"v(clko) does not rise through {half:.4g} V {where}")
-        resets.take(crossing(times, clko, half, False, cycle.fall, cycle.end), cycle.fall,
-                    f"v(clko) does not fall through {half:.4g} V after CLK falls {where}")
         kit.take(crossing(times, kout, half, False, cycle.rise, cycle.end), cycle.rise,
                  f"v(kout) does not fall through {half:.4g} V {where}")
 
@@ -322,10 +323,36 @@ def buf_figures(table):
     figures.put("fall_spread_pct", falls.spread_pct, falls.gaps)
     figures.put("rise_spread_pct", rises.spread_pct, rises.gaps)
     figures["clko_rail_frac"] = max(distances) / vdd
-    figures.put("t_c_ps", completions.greatest_ps, completions.gaps)
-    figures.put("t_r_ps", resets.greatest_ps, resets.gaps)
     figures.put("kit_delay_ps", kit.greatest_ps, kit.gaps)
     figures.put("ratio_kit", lambda: max(falls.values) / max(kit.values), falls.gaps or kit.gaps)
+    return figures
+
+
+def completion_figures(table):
+    """t_c and t_r, CLK to CLKO at half vdd, the greatest over the cycles."""
+    table.require(COMPLETION_COLUMNS)
+    times = table.time
+    vdd = supply(table)
+    cycles = clock_cycles(table, "v(clk)", vdd)
+    half = CLOCK_LEVEL * vdd
+    clko = table["v(clko)"]
+
+    completions, resets = Delays(), Delays()
+    for cycle in cycles:
+        where = f"in cycle {cycle.number} (CLK rises at {ns(cycle.rise)})"
+        start = value_at(times, clko, cycle.rise)
+        peak = max(window(times, clko, cycle.rise, min(cycle.end, times[-1])))
+        if start >= half:
+            why = f"v(clko) is still at {start:.4g} V when CLK rises {where}"
+        else:
+            why = f"v(clko) peaks at {peak:.4g} V ({peak / vdd:.3f} x vdd) {where}"
+        completions.take(crossing(times, clko, half, True, cycle.rise, cycle.end), cycle.rise, why)
+        resets.take(crossing(times, clko, half, False, cycle.fall, cycle.end), cycle.fall,
+                    f"v(clko) does not fall through {half:.4g} V {where}")
+
+    figures = Figures()
+    figures.put("t_c_ps", completions.greatest_ps, completions.gaps)
+    figures.put("t_r_ps", resets.greatest_ps, resets.gaps)
     return figures
 
 
@@ -364,9 +391,11 @@ def cascade_figures(table):
     return figures
 
 
+# bench name, wrdata file, its columns and its reduction
 BENCHES = {
-    "buf":         (BUF_COLUMNS, buf_figures),
-    "buf_cascade": (CASCADE_COLUMNS, cascade_figures),
+    "buf":            ("buf.txt",         BUF_COLUMNS,        buf_figures),
+    "buf_completion": ("buf.txt",         COMPLETION_COLUMNS, completion_figures),
+    "buf_cascade":    ("buf_cascade.txt", CASCADE_COLUMNS,    cascade_figures),
 }
 
 
@@ -382,14 +411,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lustick.measure",
                                      description="bench figures from ngspice wrdata output")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", help="folder of BENCH.txt (default $SIGNOFF_DIR)")
+    parser.add_argument("--dir", help="folder of the bench's wrdata file (default $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("no folder: give --dir or set SIGNOFF_DIR")
-    path = Path(folder) / f"{options.bench}.txt"
-    columns, measure = BENCHES[options.bench]
+    record, columns, measure = BENCHES[options.bench]
+    path = Path(folder) / record
     try:
         figures = measure(read_table(path, columns))
     except MeasureError as error:
@@ -398,9 +427,12 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {printed(value)}")
-    for name, reason in figures.missing.items():
-        print(f"lustick.measure: {path}: {name} not measured: {reason}", file=sys.stderr)
-    return 1 if figures.missing else 0
+    # one line, because a caller may show only the last
+    if figures.missing:
+        reasons = "; ".join(f"{name}, as {reason}" for name, reason in figures.missing.items())
+        print(f"lustick.measure: {path}: not measured: {reasons}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

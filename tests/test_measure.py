@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import subprocess
 import sys
 from bisect import bisect_right
@@ -10,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from lustick.measure import (MeasureError, Table, buf_figures, cascade_figures, crossing, crossings,
-                             main, read_table, value_at)
+from lustick.measure import (COMPLETION_COLUMNS, MeasureError, Table, buf_figures, cascade_figures,
+                             completion_figures, crossing, crossings, main, read_table, value_at)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,6 +23,9 @@ PERIOD = 1000     # ps
 RISE   = 200      # ps into each period, CLK 50% rise
 FALL   = 700      # ps into each period, CLK 50% fall
 PS     = 1e-12
+
+BUF_FIGURES = ["swing_frac", "high_drop_v", "discharge_all", "fall_spread_pct", "rise_spread_pct",
+               "clko_rail_frac", "kit_delay_ps", "ratio_kit"]
 
 
 # ==============================================================================
@@ -181,6 +185,17 @@ def write_wrdata(path, table):
     return path
 
 
+def only(table, names):
+    """The table cut down to the columns NAMES."""
+    return Table({name: table[name] for name in names}, table.path)
+
+
+def ending_at(table, stop):
+    """The table with every sample after STOP ps left out."""
+    keep = sum(t <= stop * PS for t in table.time)
+    return Table({name: values[:keep] for name, values in table.columns.items()}, table.path)
+
+
 # ==============================================================================
 # Interpolation and crossings
 # ==============================================================================
@@ -223,19 +238,38 @@ def test_reader_returns_columns_by_name(tmp_path):
     assert table["v(b)"] == [0.0, 0.12]
 
 
+def test_reader_skips_comment_lines_above_the_header(tmp_path):
+    path = tmp_path / "buf.txt"
+    path.write_text("* wrdata of benches/buf.sp\n"
+                    "*\n"
+                    " time           V(A)\n"
+                    " 0.0000000e+00  0.0000000e+00\n"
+                    " 3.0000000e-13  1.2000000e-01\n")
+    table = read_table(path, ("v(a)",))
+    assert table.header_line == 3
+    assert table.time == [0.0, 3e-13]
+    assert table["v(a)"] == [0.0, 0.12]
+
+
 @pytest.mark.parametrize("text, where, words", [
-    ("", ":", "empty file"),
-    ("\n  \n", ":", "empty file"),
-    ("0 1\n1 2\n", ":1:", "no header"),
-    ("time v(a)\n0 1\n1 2\n", ":1:", "v(b)"),
-    ("time v(a) v(b)\n0 1 2\n1 2\n", ":3:", "2 fields"),
-    ("time v(a) v(b)\n0 1 2\n1 2 1.0e-3x\n", ":3:", "1.0e-3x"),
-    ("time v(a) v(b)\n0 1 2\n1 nan 2\n", ":3:", "nan"),
-    ("time v(a) v(b)\n0 1 2\n1 2 -inf\n", ":3:", "-inf"),
-    ("time v(a) v(b)\n0 1 2\n", ":2:", "1 data rows"),
-    ("time v(a) v(b)\n", ":1:", "0 data rows"),
-    ("time v(a) v(b)\n0 1 2\n1 1 2\n1 1 2\n", ":4:", "does not increase"),
-    ("time v(a) v(b)\n0 1 2\n2 1 2\n1 1 2\n", ":4:", "does not increase"),
+    ("",                                             ":",   "empty file"),
+    ("\n  \n",                                       ":",   "empty file"),
+    ("* buf.sp\n* only comments\n",                  ":",   "empty file"),
+    ("0 1\n1 2\n",                                   ":1:", "no header"),
+    ("time v(a)\n0 1\n1 2\n",                        ":1:", "v(b)"),
+    ("* buf.sp\ntime v(a)\n0 1\n1 2\n",              ":2:", "no column v(b)"),
+    ("time v(a) v(b) v(a)\n0 1 2 3\n1 2 3 4\n",      ":1:", "column v(a) appears twice"),
+    ("time V(A) v(b) v(a)\n0 1 2 3\n1 2 3 4\n",      ":1:", "column v(a) appears twice"),
+    ("time v(a) v(b)\n* ran buf.sp\n0 1 2\n1 2 3\n", ":2:", "time is '*'"),
+    ("time v(a) v(b)\n0 1 2\n* ran buf.sp\n1 2 3\n", ":3:", "time is '*'"),
+    ("time v(a) v(b)\n0 1 2\n1 2\n",                 ":3:", "2 fields"),
+    ("time v(a) v(b)\n0 1 2\n1 2 1.0e-3x\n",         ":3:", "1.0e-3x"),
+    ("time v(a) v(b)\n0 1 2\n1 nan 2\n",             ":3:", "nan"),
+    ("time v(a) v(b)\n0 1 2\n1 2 -inf\n",            ":3:", "-inf"),
+    ("time v(a) v(b)\n0 1 2\n",                      ":2:", "1 data rows"),
+    ("time v(a) v(b)\n",                             ":1:", "0 data rows"),
+    ("time v(a) v(b)\n0 1 2\n1 1 2\n1 1 2\n",        ":4:", "does not increase"),
+    ("time v(a) v(b)\n0 1 2\n2 1 2\n1 1 2\n",        ":4:", "does not increase"),
 ])
 def test_reader_refuses(tmp_path, text, where, words):
     path = tmp_path / "t.txt"
@@ -258,15 +292,13 @@ def test_reader_refuses_a_missing_file(tmp_path):
 
 def test_buf_figures_by_hand():
     table = buf_bench(
-        dict(a=0, fall=100, rise=60, completion=40, reset=30, kit=50, low=0.24),
-        dict(a=1, fall=110, rise=60, completion=45, reset=30, kit=55, low=0.36,
+        dict(a=0, fall=100, rise=60, kit=50, low=0.24),
+        dict(a=1, fall=110, rise=60, kit=55, low=0.36,
              clko_high=VDD - 0.03, clko_low=0.06, dip=0.05),
-        dict(a=0, fall=90, rise=66, completion=40, reset=35, kit=50, low=0.24, clko_low=0.5),
+        dict(a=0, fall=90, rise=66, kit=50, low=0.24, clko_low=0.5),
         clko_start=0.3)
     figures = buf_figures(table)
-    assert list(figures) == ["swing_frac", "high_drop_v", "discharge_all", "fall_spread_pct",
-                             "rise_spread_pct", "clko_rail_frac", "t_c_ps", "t_r_ps",
-                             "kit_delay_ps", "ratio_kit"]
+    assert list(figures) == BUF_FIGURES
     assert figures.missing == {}
     assert figures["swing_frac"] == pytest.approx((VDD - 0.36) / VDD)
     assert figures["high_drop_v"] == pytest.approx(0.05)
@@ -275,23 +307,19 @@ def test_buf_figures_by_hand():
     assert figures["rise_spread_pct"] == pytest.approx(100 * 6 / 62)
     # the clko_start level ends no precharge and the last cycle's low ends none either
     assert figures["clko_rail_frac"] == pytest.approx(0.06 / VDD)
-    assert figures["t_c_ps"] == pytest.approx(45)
-    assert figures["t_r_ps"] == pytest.approx(35)
     assert figures["kit_delay_ps"] == pytest.approx(55)
     assert figures["ratio_kit"] == pytest.approx(110 / 55)
 
 
 @pytest.mark.parametrize("figure, key, first, second, expected", [
-    ("swing_frac",      "low",        0.24, 0.36, (VDD - 0.36) / VDD),
-    ("high_drop_v",     "dip",        0.03, 0.08, 0.08),
-    ("fall_spread_pct", "fall",       100,  120,  100 * 20 / 110),
-    ("rise_spread_pct", "rise",       60,   90,   100 * 30 / 75),
-    ("t_c_ps",          "completion", 40,   70,   70),
-    ("t_r_ps",          "reset",      30,   55,   55),
-    ("kit_delay_ps",    "kit",        50,   65,   65),
-    ("ratio_kit",       "fall",       100,  130,  130 / 50),
-    ("clko_rail_frac",  "clko_high",  VDD,  VDD - 0.07, 0.07 / VDD),
-    ("clko_rail_frac",  "clko_low",   0.0,  0.08, 0.08 / VDD),
+    ("swing_frac",      "low",       0.24, 0.36,       (VDD - 0.36) / VDD),
+    ("high_drop_v",     "dip",       0.03, 0.08,       0.08),
+    ("fall_spread_pct", "fall",      100,  120,        100 * 20 / 110),
+    ("rise_spread_pct", "rise",      60,   90,         100 * 30 / 75),
+    ("kit_delay_ps",    "kit",       50,   65,         65),
+    ("ratio_kit",       "fall",      100,  130,        130 / 50),
+    ("clko_rail_frac",  "clko_high", VDD,  VDD - 0.07, 0.07 / VDD),
+    ("clko_rail_frac",  "clko_low",  0.0,  0.08,       0.08 / VDD),
 ])
 @pytest.mark.parametrize("order", ["first", "second"])
 def test_buf_greatest_and_least_in_either_order(figure, key, first, second, expected, order):
@@ -299,6 +327,21 @@ def test_buf_greatest_and_least_in_either_order(figure, key, first, second, expe
     changes = [{key: value} for value in values]
     if key == "clko_low":
         changes.append({})    # the last low ends no precharge
+    figures = buf_figures(buf_bench(*changes))
+    assert figures[figure] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("figure, key, extreme, others, expected", [
+    ("swing_frac",    "low",      0.36,          (0.24, 0.30),     (VDD - 0.36) / VDD),
+    ("high_drop_v",   "dip",      0.08,          (0.03, 0.05),     0.08),
+    ("discharge_all", "low",      LEVEL + 0.001, (0.24, 0.30),     0),
+    ("discharge_all", "high_end", LEVEL - 0.001, (VDD, VDD - 0.05), 0),
+])
+@pytest.mark.parametrize("place", [0, 1, 2])
+def test_buf_extreme_in_any_of_three_cycles(figure, key, extreme, others, expected, place):
+    values = list(others)
+    values.insert(place, extreme)
+    changes = [{key: value, "a": k % 2} for k, value in enumerate(values)]
     figures = buf_figures(buf_bench(*changes))
     assert figures[figure] == pytest.approx(expected)
 
@@ -313,6 +356,18 @@ def test_high_drop_reference(lift, lift_at, expected):
     assert figures["high_drop_v"] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("lift_at, expected", [
+    (45, 0.05 + 0.03),      # peak 5 ps inside the window
+    (55, 0.025 + 0.03),     # window closes halfway up the rise
+    (61, 0.03),             # rise starts 1 ps after the window closes
+])
+def test_lift_window_closing_edge(lift_at, expected):
+    # The lift is a triangle 10 ps either side of its peak, so only its rising side meets the
+    # window's closing edge, 50 ps after the CLK rise.
+    figures = buf_figures(buf_bench({}, dict(lift=0.05, lift_at=lift_at)))
+    assert figures["high_drop_v"] == pytest.approx(expected)
+
+
 def test_high_drop_from_vdd_when_precharge_falls_short():
     table = buf_bench({}, {})
     table.columns["v(vdd)"] = [VDD + 0.05] * len(table.time)
@@ -321,8 +376,8 @@ def test_high_drop_from_vdd_when_precharge_falls_short():
 
 
 @pytest.mark.parametrize("change, expected", [
-    (dict(low=LEVEL - 0.001), 1),
-    (dict(low=LEVEL + 0.001), 0),
+    (dict(low=LEVEL - 0.001),      1),
+    (dict(low=LEVEL + 0.001),      0),
     (dict(high_end=LEVEL + 0.001), 1),
     (dict(high_end=LEVEL - 0.001), 0),
 ])
@@ -339,6 +394,23 @@ def test_swapped_sense_fails_discharge(a):
     assert ("v(y)" if a == 0 else "v(y_n)") in figures.missing["fall_spread_pct"]
 
 
+@pytest.mark.parametrize("a", [0, 1])
+def test_swapped_sense_in_every_cycle_reads_negative(a):
+    table = buf_bench(dict(a=a, swap=True, low=0.24), dict(a=1 - a, swap=True, low=0.36))
+    figures = buf_figures(table)
+    assert figures["swing_frac"] == pytest.approx((0.24 - VDD) / VDD)
+    assert figures["discharge_all"] == 0
+
+
+@pytest.mark.parametrize("place", [0, 1, 2])
+def test_swapped_sense_in_one_cycle_is_the_least_swing(place):
+    changes = [dict(a=k % 2) for k in range(3)]
+    changes[place].update(swap=True, low=0.30)
+    figures = buf_figures(buf_bench(*changes))
+    assert figures["swing_frac"] == pytest.approx((0.30 - VDD) / VDD)
+    assert figures["discharge_all"] == 0
+
+
 def test_input_separation_threshold():
     buf_figures(buf_bench({}, dict(split=0.2 * VDD + 0.001)))
     with pytest.raises(MeasureError, match="cycle 2"):
@@ -346,10 +418,11 @@ def test_input_separation_threshold():
 
 
 def test_missing_crossing_leaves_other_figures():
-    figures = buf_figures(buf_bench({}, dict(completion=None), {}))
-    assert set(figures.missing) == {"t_c_ps", "t_r_ps"}
-    assert "cycle 2" in figures.missing["t_c_ps"]
-    assert figures["discharge_all"] == 1 and figures["kit_delay_ps"] == pytest.approx(50)
+    figures = buf_figures(buf_bench({}, dict(kit=None), {}))
+    assert set(figures.missing) == {"kit_delay_ps", "ratio_kit"}
+    assert figures.missing["kit_delay_ps"].endswith(" in cycle 2 (CLK rises at 1.2000 ns)")
+    assert list(figures) == BUF_FIGURES[:-2]
+    assert figures["discharge_all"] == 1 and figures["fall_spread_pct"] == pytest.approx(0)
 
 
 def test_buf_needs_two_cycles_and_a_supply():
@@ -366,6 +439,94 @@ def test_buf_needs_every_column():
     del table.columns["v(kout)"]
     with pytest.raises(MeasureError, match=r"v\(kout\)"):
         buf_figures(table)
+
+
+# ==============================================================================
+# Completion figures
+# ==============================================================================
+
+def test_completion_figures_by_hand():
+    table = buf_bench(dict(completion=40, reset=30),
+                      dict(a=1, completion=45, reset=30, clko_high=VDD - 0.03, clko_low=0.06),
+                      dict(completion=40, reset=35))
+    figures = completion_figures(only(table, COMPLETION_COLUMNS))
+    assert list(figures) == ["t_c_ps", "t_r_ps"]
+    assert figures.missing == {}
+    assert figures["t_c_ps"] == pytest.approx(45)
+    assert figures["t_r_ps"] == pytest.approx(35)
+
+
+@pytest.mark.parametrize("figure, key, first, second, expected", [
+    ("t_c_ps", "completion", 40, 70, 70),
+    ("t_r_ps", "reset",      30, 55, 55),
+])
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_completion_greatest_in_either_order(figure, key, first, second, expected, order):
+    values = (first, second) if order == "first" else (second, first)
+    figures = completion_figures(buf_bench(*({key: value} for value in values)))
+    assert figures[figure] == pytest.approx(expected)
+
+
+def test_completion_names_the_peak_where_clko_never_rises():
+    clko = [(0, 0.0),
+            (230, 0.0), (250, VDD), (720, VDD), (740, 0.0),          # cycle 1
+            (1250, 0.0), (1400, 0.45), (1700, 0.30), (1800, 0.0),    # cycle 2, short of half vdd
+            (2230, 0.0), (2250, VDD), (2720, VDD), (2740, 0.0)]      # cycle 3
+    figures = completion_figures(table_of({"v(clk)": clock(3), "v(clko)": clko}, 3))
+    assert figures == {}
+    assert set(figures.missing) == {"t_c_ps", "t_r_ps"}
+    assert figures.missing["t_c_ps"] == ("v(clko) peaks at 0.45 V (0.375 x vdd) "
+                                         "in cycle 2 (CLK rises at 1.2000 ns)")
+    assert figures.missing["t_r_ps"].endswith(" in cycle 2 (CLK rises at 1.2000 ns)")
+
+
+def test_completion_names_a_clko_that_never_reset():
+    clko = [(0, 0.0),
+            (230, 0.0), (250, VDD),                                   # cycle 1, then stays high
+            (2230, VDD), (2250, VDD), (2720, VDD), (2740, 0.0)]
+    figures = completion_figures(table_of({"v(clk)": clock(3), "v(clko)": clko}, 3))
+    assert figures.missing["t_c_ps"] == ("v(clko) is still at 1.2 V when CLK rises "
+                                         "in cycle 2 (CLK rises at 1.2000 ns), and in 1 more cycle")
+
+
+def test_clko_never_rising_leaves_the_buffer_figures():
+    table = buf_bench({}, dict(completion=None), {})
+    assert set(completion_figures(table).missing) == {"t_c_ps", "t_r_ps"}
+    figures = buf_figures(table)
+    assert list(figures) == BUF_FIGURES and figures.missing == {}
+
+
+def test_completion_refuses_too_few_cycles():
+    with pytest.raises(MeasureError, match="completes 1 of"):
+        completion_figures(only(buf_bench({}), COMPLETION_COLUMNS))
+
+
+@pytest.mark.parametrize("name", COMPLETION_COLUMNS[1:])
+def test_completion_needs_every_column(name):
+    names = [other for other in COMPLETION_COLUMNS if other != name]
+    with pytest.raises(MeasureError, match=re.escape(f"no column {name} ")):
+        completion_figures(only(buf_bench({}, {}), names))
+
+
+# ==============================================================================
+# Clock cycles
+# ==============================================================================
+
+def test_record_ending_with_clk_high_leaves_out_that_cycle():
+    whole = buf_bench(dict(completion=40, kit=50), dict(a=1, completion=45, kit=55),
+                      dict(completion=90, kit=95))
+    assert completion_figures(whole)["t_c_ps"] == pytest.approx(90)
+    assert buf_figures(whole)["kit_delay_ps"] == pytest.approx(95)
+
+    # the record stops 300 ps into the third evaluation
+    cut = ending_at(whole, 2 * PERIOD + 500)
+    assert cut["v(clk)"][-1] == VDD
+    completion = completion_figures(cut)
+    assert completion == pytest.approx({"t_c_ps": 45, "t_r_ps": 30})
+    assert completion.missing == {}
+    figures = buf_figures(cut)
+    assert figures.missing == {}
+    assert figures["kit_delay_ps"] == pytest.approx(55)
 
 
 # ==============================================================================
@@ -418,25 +579,41 @@ def run_cli(*arguments, **environment):
                           capture_output=True, text=True, env=environment or None, timeout=30)
 
 
-def test_cli_missing_file(tmp_path):
-    result = run_cli("buf", "--dir", str(tmp_path))
+@pytest.mark.parametrize("bench, record", [
+    ("buf",            "buf.txt"),
+    ("buf_completion", "buf.txt"),
+    ("buf_cascade",    "buf_cascade.txt"),
+])
+def test_cli_missing_file(tmp_path, bench, record):
+    result = run_cli(bench, "--dir", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1 and str(tmp_path / "buf.txt") in result.stderr
+    assert len(result.stderr.splitlines()) == 1 and str(tmp_path / record) in result.stderr
 
 
 def test_cli_good_buf(tmp_path):
     write_wrdata(tmp_path / "buf.txt", buf_bench(dict(fall=100), dict(a=1, fall=120)))
     result = run_cli("buf", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [
-        "swing_frac", "high_drop_v", "discharge_all", "fall_spread_pct", "rise_spread_pct",
-        "clko_rail_frac", "t_c_ps", "t_r_ps", "kit_delay_ps", "ratio_kit"]
+    assert [line.split(" = ")[0] for line in lines] == BUF_FIGURES
     printed = dict(line.split(" = ") for line in lines)
     assert printed["discharge_all"] == "1"
     assert float(printed["fall_spread_pct"]) == pytest.approx(100 * 20 / 110, rel=1e-5)
     assert float(printed["ratio_kit"]) == pytest.approx(120 / 50, rel=1e-5)
+
+
+def test_cli_completion_reads_the_buffer_record(tmp_path):
+    write_wrdata(tmp_path / "buf.txt", buf_bench(dict(completion=40, reset=30),
+                                                 dict(a=1, completion=45, reset=35)))
+    result = run_cli("buf_completion", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == ["t_c_ps", "t_r_ps"]
+    assert float(printed["t_c_ps"]) == pytest.approx(45, rel=1e-5)
+    assert float(printed["t_r_ps"]) == pytest.approx(35, rel=1e-5)
 
 
 def test_cli_cascade_from_signoff_dir(tmp_path, monkeypatch, capsys):
@@ -447,13 +624,26 @@ def test_cli_cascade_from_signoff_dir(tmp_path, monkeypatch, capsys):
 
 
 def test_cli_missing_crossing_prints_the_rest(tmp_path, capsys):
-    write_wrdata(tmp_path / "buf.txt", buf_bench({}, dict(kit=None)))
+    path = write_wrdata(tmp_path / "buf.txt", buf_bench({}, dict(kit=None)))
     assert main(["buf", "--dir", str(tmp_path)]) == 1
     out, err = capsys.readouterr()
-    names = [line.split(" = ")[0] for line in out.splitlines()]
-    assert "kit_delay_ps" not in names and "ratio_kit" not in names
-    assert "t_c_ps" in names and "discharge_all = 1" in out
-    assert len(err.splitlines()) == 2 and "kit_delay_ps" in err and "ratio_kit" in err
+    assert [line.split(" = ")[0] for line in out.splitlines()] == BUF_FIGURES[:-2]
+    assert "discharge_all = 1" in out
+    assert len(err.splitlines()) == 1
+    reason = "v(kout) does not fall through 0.6 V in cycle 2 (CLK rises at 1.2000 ns)"
+    assert err == (f"lustick.measure: {path}: not measured: "
+                   f"kit_delay_ps, as {reason}; ratio_kit, as {reason}\n")
+
+
+def test_cli_missing_completion_on_one_line(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "buf.txt", buf_bench({}, dict(completion=None), {}))
+    assert main(["buf_completion", "--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    where = "in cycle 2 (CLK rises at 1.2000 ns)"
+    assert err == (f"lustick.measure: {path}: not measured: "
+                   f"t_c_ps, as v(clko) peaks at 0 V (0.000 x vdd) {where}; "
+                   f"t_r_ps, as v(clko) does not fall through 0.6 V {where}\n")
 
 
 def test_cli_garbled_line(tmp_path, capsys):
