@@ -1,19 +1,17 @@
-* lustick_dycml_buf_1: second simulation of the first two cycles of buf.sp
-*
-* The stimulus and loads of buf.sp for A = 1 then A = 0, run at a 1 ps step and
-* measured with ngspice's own .meas, so that tests/test_benches.py can hold
-* each figure of lustick/measure.py against an independent reading.
+* lustick_dycml_buf_1: the first two cycles of buf.sp at a 1 ps step, read by .meas
 
 .include $ROOT/build/loads/lustick_dycml_buf_1.sp
 
 .param vhigh = {vdd - 0.1}
 .param vlow  = {0.4 * vdd}
 
+* ---- stimulus of buf.sp, A = 1 0 ----
 Vdd   VDD  0  {vdd}
 Vclk  CLK  0  pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
 Va    A    0  pwl(0 {vhigh}  2.5n {vhigh}  2.52n {vlow}  4n {vlow}  4.02n {vhigh})
 Va_n  A_N  0  pwl(0 {vhigh}  0.5n {vhigh}  0.52n {vlow}  2n {vlow}  2.02n {vhigh})
 
+* ---- cell, loads and kit reference ----
 Xdut  A A_N CLK CLKO Y Y_N VDD 0  lustick_dycml_buf_1
 Cy    Y     0  {cload_y}
 Cy_n  Y_N   0  {cload_y_n}
@@ -37,6 +35,7 @@ meas tran t_c0      trig v(clk) val=$&vhalf rise=1 targ v(clko) val=$&vhalf rise
 meas tran t_r0      trig v(clk) val=$&vhalf fall=1 targ v(clko) val=$&vhalf fall=1
 meas tran clko_e0   find v(clko) at=2.01n
 meas tran kit0      trig v(clk) val=$&vhalf rise=1 targ v(kout) val=$&vhalf fall=1
+meas tran kit_up0   trig v(clk) val=$&vhalf fall=1 targ v(kout) val=$&vhalf rise=1
 
 * cycle 1, A = 0, Y discharges
 meas tran clko_p1   find v(clko) at=3.01n
@@ -50,5 +49,6 @@ meas tran t_c1      trig v(clk) val=$&vhalf rise=2 targ v(clko) val=$&vhalf rise
 meas tran t_r1      trig v(clk) val=$&vhalf fall=2 targ v(clko) val=$&vhalf fall=2
 meas tran clko_e1   find v(clko) at=4.01n
 meas tran kit1      trig v(clk) val=$&vhalf rise=2 targ v(kout) val=$&vhalf fall=2
+meas tran kit_up1   trig v(clk) val=$&vhalf fall=2 targ v(kout) val=$&vhalf rise=2
 .endc
 .end
