@@ -6,10 +6,11 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 11, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
-abutment, original, pex and faults checks of the signoff run of issue 11, and the buffer's benches run after
-extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair, and
-section 4 those on the buffer's circuit and benches.
+of issue 18, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
+abutment, original, pex and faults checks of the signoff run of issue 18, and the buffer's benches run after
+extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair,
+section 4 those on the buffer's circuit and benches, and section 5 the findings of the second review of the landed
+cells that issue 18 repairs.
 
 1. Findings of the design review
 ================================
@@ -189,10 +190,47 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
      - The bench load waited for a Liberty file written later.
      - medium
      - ``MAX_CAPACITANCE_FF`` in the cell's source is three inputs plus 5 fF of wire, for ``CLKO`` three CLK pins plus 5 fF. ``make`` writes it for the benches.
-     - ``tests/test_benches.py`` holds the bench parameters equal to the source and the source's input capacitance to ``benches/buf_pins.sp`` at all four corners (A 1.068, A_N 1.155, CLK 18.37 fF simulated, against 1.1, 1.2 and 18.5 fF stated).
+     - ``tests/test_benches.py`` holds the bench parameters equal to the source. ``tests/extracted/test_buffer.py`` holds the source's input capacitance to the project's own run of ``benches/buf_pins.sp`` at all four corners (A 1.062, A_N 1.155, CLK 18.37 fF at most, against 1.1, 1.2 and 18.5 fF stated, in the run of issue 18).
    * - H10
      - An area target below every drawn estimate.
      - medium
      - The area is reported beside ``sg13g2_dlhq_1`` and no bar is set.
      - 108.1 um2, 3.5 times the latch. The first drawing of the completion stage is a router-limited arrangement, and a denser one is open work.
 
+
+5. Findings of the second review of the landed cells
+====================================================
+
+The buffer at 93d4c41 was simulated after extraction, tried on a fresh clone with bad inputs and two set-ups, and
+its tests were read for cases that a broken reduction survives. The four findings repaired in issue 18 are listed
+below. H11 to H13 wait for the core study and the redrawn buffer (issues 20 and 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H14
+     - At slow_0p90V_125C ``CLKO`` never rises, so t_c has no value, the reduction of ``buf`` exits 1 and signoff voids every figure of that run, among them the swing, discharge and rise spread that meet their limits.
+     - medium
+     - t_c and t_r come from the bench ``buf_completion``, which reduces the same run with ``python3 -m lustick.measure buf_completion``, and the project's rows ``buf_t_c`` and ``buf_t_r`` read them. A missing figure is named with its reason on one line. A ``CLKO`` that never rises gives the level it peaks at.
+     - In the signoff run of issue 18 ``buf_swing`` (0.806 to 0.823), ``buf_discharge`` (1) and ``buf_rise_spread`` (4.48 to 4.85%) pass at all four corners and left the pending list. ``buf_t_c`` and ``buf_t_r`` are pending: CLKO peaks at 0.083 V at slow_0p90V_125C. ``tests/test_second_opinion.py`` reduces a committed record of that corner (``test_slow_record_gives_every_buffer_figure``, ``test_slow_record_fails_only_the_completion_bench``), and ``tests/test_measure.py`` holds ``completion_figures`` to hand-built cases.
+   * - H15
+     - Where ``python3`` is 3.13, ihp-hdl21 7.0.0 does not install, and the README's venv command and ``.ci/run`` end on pip's error.
+     - medium
+     - ``.ci/run`` makes the Hdl21 venv with ``python3`` when it is 3.10 to 3.12, else with the first of ``python3.12``, ``python3.11`` and ``python3.10`` on ``PATH``, else stops with a message that names the need. The README names the versions.
+     - ``.ci/run`` on a clean clone under a ``PATH`` whose ``python3`` is 3.13 with ``python3.11`` beside it, and under the usual ``PATH`` (issue 18). With ``python3`` 3.13 alone on ``PATH`` it stops with its own message. Neither case is a pytest test, because each installs the venvs.
+   * - H16
+     - An output naming an input overwrote it, a refused compile deleted an input named as an output, a folder or a missing ``klayout.db`` ended in a traceback, an early refusal left an earlier run's outputs, and ``make`` with an empty ``PDK_ROOT`` after a good build exited 0.
+     - medium
+     - Every output must differ from every input and from every other output, compared as files, and must not be a folder. The writer is checked before compiling. A refusal exits 2 with one line naming the option, the path and the reason, and removes the earlier outputs, never an input. The rule check's stamp records the deck it was checked against and is redone when the deck folder or its files change.
+     - ``tests/test_paths.py``: ``test_output_naming_an_input_is_refused`` (six cases, among them ``./inv.stk`` and a symlink), ``test_garbled_stick_named_as_an_output_survives``, ``test_outputs_named_twice_are_refused``, ``test_output_folder_is_refused``, ``test_unknown_writer_is_refused``, ``test_klayout_writer_without_klayout_is_refused``. ``tests/test_compile.py``: ``test_make_checks_the_rules_against_the_kit_it_is_given``. The router's silent landing over another net's Metal1 is refused with both nets and the position (``tests/test_stages.py``: ``test_blocked_via_on_a_spanning_terminal_is_refused``).
+   * - H19
+     - ``tests/test_benches.py`` ran ``signoff sim`` and parsed its console, and its second opinions passed a figure doubled or halved (``clko_rail_frac`` within 0.005 of 0.0017, the swing's hand estimate within 20%).
+     - high
+     - No test runs ``signoff``. The reductions are tested on short records committed in ``tests/cases/measure/`` with their ``.meas`` readings. After ``signoff run``, ``make test`` runs ``tests/extracted``, whose decks run through ``lustick/charlib/ngspice.py`` on ``build/extracted``, and whose comparison with signoff reads ``report.json``. Each second opinion is held to half a picosecond a delay, 5 mV a level and 10% of ``clko_rail_frac``. The hand estimate of the swing takes C1's charge at its bias (102 fF at 0.2 V against 147 fF of oxide) and the output's own capacitance (5.6 fF).
+     - ``tests/test_second_opinion.py::test_each_broken_figure_disagrees`` and ``tests/extracted/test_buffer.py::test_broken_figures_disagree_with_meas`` double, halve, and swap the edge or sense of every figure, 28 changes, and each fails its comparison. The hand estimate reads 0.877 against 0.821 simulated at typ_1p20V_25C, and fails with C1 at 0.25, 2 and 4 times its value (``test_swing_estimate_tells_a_wrong_c1``). C1 at half reads 0.781, inside the 10%, and is kept as a listed miss (xfail).

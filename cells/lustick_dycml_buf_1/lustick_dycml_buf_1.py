@@ -40,10 +40,12 @@ class lustick_dycml_buf_1:
     single fingers. benches/buf.sp measures the cell after extraction.
 
     Charge sharing sets the swing. The falling output ends near
-    VDD x CL / (CL + C1): with CL = MAX_CAPACITANCE_FF["Y"] = 8.6 fF and C1 at
-    its oxide capacitance (8.4 um2 at 17.5 fF/um2, 147 fF), near 0.055 x VDD,
-    a swing of 0.94. Extracted, the swing is 0.806 to 0.823, because C1 leaves
-    inversion as dc rises and the phase ends before the charge has shared out.
+    VDD x CL / (CL + C1), where CL is MAX_CAPACITANCE_FF["Y"] (8.6 fF) plus
+    the output's own 5.6 fF. C1 holds 102 fF at its bias, not the 147 fF of
+    its oxide (8.4 um2 at 17.5 fF/um2), so the output ends near 0.15 V and
+    the swing near 0.88 at typ_1p20V_25C. Extracted, the swing is 0.806 to
+    0.823, because the high output sags 0.02 to 0.04 V by the CLK fall and
+    the tail node's charge also goes to C1.
     """
 
     A, A_N, CLK = h.Inputs(3)

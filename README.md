@@ -13,18 +13,23 @@ Two commands build and check everything, run from the repository root.
 | command | does |
 | --- | --- |
 | `make` | checks the rule table against the kit deck, then builds every view of every cell: schematic SPICE, GDS, LEF, the site LEF and the committed copies in `lef/` |
-| `make test` | runs the unit tests, then `signoff run signoff/lustick.toml` |
+| `make test` | runs the unit tests, then `signoff run signoff/lustick.toml`, then the tests of `tests/extracted` on the extracted cells |
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. `make` also
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. `make` checks
+the rule table against the deck under the `PDK_ROOT` it is given, again whenever that folder or its deck changes, and
+stops when the deck is missing. `make` also
 expects two Python environments, which `.ci/run` creates on a clean clone and which can be made by hand:
 
 ```
-python3 -m venv .venv       && .venv/bin/pip install -r requirements.txt
-python3 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt
+python3 -m venv .venv          && .venv/bin/pip install -r requirements.txt
+python3.11 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt
 ```
 
-`.venv` holds lustick's own Python (`klayout` from PyPI, `gdstk`, `pytest`). `.venv-hdl21` holds Hdl21 and
-ihp-hdl21 7.0.0, kept apart because Hdl21 pins its own dependencies. When `klayout.db` does not import, the GDS is
+`.venv` holds lustick's own Python (`klayout` from PyPI, `gdstk`, `pytest`) and needs Python 3.11 or newer.
+`.venv-hdl21` holds Hdl21 and ihp-hdl21 7.0.0, kept apart because Hdl21 pins its own dependencies. ihp-hdl21
+7.0.0 installs only on Python 3.10, 3.11 or 3.12, so where `python3` is 3.13 the Hdl21 venv is made with
+`python3.12`, `python3.11` or `python3.10`. `.ci/run` takes `python3` when it is one of these and otherwise the
+first of the three on `PATH`, and stops with a message that names the need when there is none. When `klayout.db` does not import, the GDS is
 written through `gdstk` and the LEF writer needs neither, so `python -m lustick.compile` still serves.
 
 The three commands below are what the Makefile runs for each cell.
@@ -37,7 +42,11 @@ The three commands below are what the Makefile runs for each cell.
 | `python -m lustick.compile STK SPICE --gds G [--lef L] [--gaps T] [--access P] [--rules R] [--writer auto\|klayout\|gdstk]` | draws the cell |
 
 The compiler writes its GDS, LEF, gap record and access record as one set. A compile that fails removes them all,
-so that no output of an earlier run survives it, and each must have its own file name. Each gap record line gives the
+so that no output of an earlier run survives it. Each output must have its own file name, differ from the stick
+file, the netlist and the rule table (compared as files, so `./x` and a symlink to `x` count as `x`), and not be a
+folder. A refusal of that kind, or of an unknown `--writer` or of `--writer klayout` where `klayout.db` does not
+import, exits 2 with one line that names the option, the path and the reason, and removes the earlier outputs that
+were named, never an input. Each gap record line gives the
 rule that placed a column, the rule value, the distance drawn, and `min` where the two are equal. The access record
 (`build/access/NAME.txt`) lists every signal pin's Via1 access points and every horizontal Metal2 run that remains,
 with its net and reason.
@@ -123,30 +132,47 @@ The buffer's benches are plain ngspice decks in `benches/`, which signoff runs o
 Each deck includes `build/loads/NAME.sp`, which `make` writes from the cell's `MAX_CAPACITANCE_FF` with
 `python -m lustick.loads`, so the load limit is given once, in the cell's source. A deck that writes waveforms with
 `wrdata` is reduced to its figures by `python3 -m lustick.measure BENCH`, which runs under signoff's `post` key and
-needs only the standard library.
+needs only the standard library. A reduction that cannot take a figure prints the others, names the missing one
+and its reason on one line, and exits 1, which voids that bench's run.
 
-The benches are listed below.
+The signoff benches are listed below.
 
 | bench | does | prints |
 | --- | --- | --- |
-| `buf` | six cycles at 500 MHz (A = 1 0 0 1 1 0) with the inputs at the DyCML levels and every output at its `max_capacitance`, beside the kit's `sg13g2_inv_1` at the same load | `swing_frac`, `high_drop_v`, `discharge_all`, `fall_spread_pct`, `rise_spread_pct`, `clko_rail_frac`, `t_c_ps`, `t_r_ps`, `kit_delay_ps`, `ratio_kit` |
+| `buf` | six cycles at 500 MHz (A = 1 0 0 1 1 0) with the inputs at the DyCML levels and every output at its `max_capacitance`, beside the kit's `sg13g2_inv_1` at the same load | `swing_frac`, `high_drop_v`, `discharge_all`, `fall_spread_pct`, `rise_spread_pct`, `clko_rail_frac`, `kit_delay_ps`, `ratio_kit` |
+| `buf_completion` | the run of `buf`, reduced to CLKO's delays alone, so that a CLKO that never rises voids only the rows `buf_t_c` and `buf_t_r` | `t_c_ps`, `t_r_ps` |
 | `buf_cascade` | a driver buffer, the buffer under test and three loads, each clocked by the `CLKO` of the stage before | `cascade_ok`, `cascade_right`, `cascade_cycles` |
-| `buf_pins` | charge over swing into `A`, `A_N` (DyCML levels) and `CLK` (rail to rail) | `a_ff`, `a_n_ff`, `clk_ff` |
-| `buf_check` | the first two cycles of `buf` at a 1 ps step, read with ngspice's own `.meas` | the per-cycle levels and delays |
-
-`buf_pins` and `buf_check` feed no row. `tests/test_benches.py` runs them with `signoff sim` and holds the input
-capacitance in the cell's source to `buf_pins`, and each figure of `lustick.measure` to its `.meas` reading in
-`buf_check`, at typ_1p20V_25C.
 
 The parameters of `buf` below hold the specification's levels and load. The cases of the plan's second review change
 them with `signoff sim signoff/lustick.toml buf --at NAME=VALUE`, and the project's own rows `buf_light_swing` and
-`buf_light_high` in `signoff/lustick.toml` run `buf` with `load_scale = 0.2`.
+`buf_light_high` in `signoff/lustick.toml` run `buf` with `load_scale = 0.2`. The project's rows `buf_t_c` and
+`buf_t_r` hold CLKO inside each 1 ns phase of the 500 MHz clock.
 
 | parameter | value | meaning |
 | --- | --- | --- |
 | `low_frac` | 0.4 | low input over vdd |
 | `high_drop` | 0.1 | V below vdd of the high input |
 | `load_scale` | 1 | output loads over `max_capacitance` |
+
+The project also runs decks of its own, through `lustick/charlib/ngspice.py`, on `build/extracted/NAME.spice`
+(`make extract`, which runs `signoff extract` for the cells and the kit's `sg13g2_inv_1`). The runner puts the kit's
+models for the corner in front of the same deck text that signoff takes, copies the kit's `.spiceinit` with
+`PDK=ihp-sg13g2`, runs ngspice with one thread in a folder of its own under `build/own/`, and fails on a non-zero
+exit, an error or warning line, a failed `.meas` or a value it was asked for and did not get. These decks are
+listed below.
+
+| deck | does | read by |
+| --- | --- | --- |
+| `buf_pins` | charge over swing into `A`, `A_N` (DyCML levels) and `CLK` (rail to rail), in fF | the source's `A_CAP_FF`, `A_N_CAP_FF` and `CLK_CAP_FF`, held at or above every corner and within 10% |
+| `buf_check` | the first two cycles of `buf` at a 1 ps step, read by ngspice's own `.meas` | every figure of `buf` and `buf_completion`, each within half a picosecond or 5 mV a reading |
+| `buf_caps` | charge of C1 and of Y's own capacitance against their voltages | the hand estimate of the swing by charge sharing, within 10% |
+
+The reductions are tested in `tests/test_measure.py` on hand-built waveforms and in `tests/test_second_opinion.py`
+on short records of the buffer at typ_1p20V_25C and slow_0p90V_125C, committed in `tests/cases/measure/` with their
+`.meas` readings and the script that writes them. Each test of a second opinion also doubles, halves, and swaps the
+edge or sense of each figure and expects the comparison to fail. The tests in `tests/extracted` repeat the comparison
+on the buffer as now drawn, and compare the worst of the project's own `buf` runs over the four corners with the
+figures in signoff's `build/signoff/lustick/report.json`. No test runs `signoff`.
 
 ## 6. Adding a cell
 
@@ -158,6 +184,8 @@ starts to pass them.
 
 ## 7. Repository
 
+The repository is laid out as below.
+
 | path | holds |
 | --- | --- |
 | `lustick/rules.py`, `rules/sg13g2.json` | the rule table, generated from the kit's DRC deck with each rule's source line |
@@ -166,9 +194,10 @@ starts to pass them.
 | `lustick/netlist.py` | runs a cell's Hdl21 source in `.venv-hdl21` and writes its LVS schematic |
 | `lustick/loads.py` | reads `MAX_CAPACITANCE_FF` from a cell's source and writes it as ngspice parameters |
 | `lustick/measure.py` | reduces the benches' `wrdata` tables to their figures, standard library only |
+| `lustick/charlib/` | the project's own ngspice runs at a corner, on the extracted cells |
 | `benches/` | ngspice decks for signoff's `[[bench]]` entries |
 | `cells/NAME/` | Hdl21 source and stick diagram of each cell |
 | `lef/` | committed LEF of every cell and of the site, held to the fresh build by signoff's rebuilt check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` inputs written here (among them the reference edge band), `tests/faults/` patches that plant a deliberate bug in a copy |
+| `tests/` | pytest; `tests/cases/` inputs written here (among them the reference edge band and the buffer's records), `tests/faults/` patches that plant a deliberate bug in a copy, `tests/extracted/` tests that run after signoff on the extracted cells |
 | `doc/design_review.rst` | the faults found in the plan and how each is covered |
