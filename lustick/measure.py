@@ -218,6 +218,13 @@ def clock_cycles(table, name, vdd):
     return cycles
 
 
+def clocked(table, columns):
+    """Times, vdd, the cycles of v(clk) and half vdd, once every column is there."""
+    table.require(columns)
+    vdd = supply(table)
+    return table.time, vdd, clock_cycles(table, "v(clk)", vdd), CLOCK_LEVEL * vdd
+
+
 def logic_a(table, cycle, vdd):
     """Logic value of A, read from whichever of v(a), v(a_n) is low at the clock rise."""
     a = value_at(table.time, table["v(a)"], cycle.rise)
@@ -268,11 +275,7 @@ class Delays:
 
 
 def buf_figures(table):
-    table.require(BUF_COLUMNS)
-    times = table.time
-    vdd = supply(table)
-    cycles = clock_cycles(table, "v(clk)", vdd)
-    half = CLOCK_LEVEL * vdd
+    times, vdd, cycles, half = clocked(table, BUF_COLUMNS)
     level = DELAY_LEVEL * vdd
     clko = table["v(clko)"]
     kout = table["v(kout)"]
@@ -330,11 +333,7 @@ def buf_figures(table):
 
 def completion_figures(table):
     """t_c and t_r, CLK to CLKO at half vdd, the greatest over the cycles."""
-    table.require(COMPLETION_COLUMNS)
-    times = table.time
-    vdd = supply(table)
-    cycles = clock_cycles(table, "v(clk)", vdd)
-    half = CLOCK_LEVEL * vdd
+    times, vdd, cycles, half = clocked(table, COMPLETION_COLUMNS)
     clko = table["v(clko)"]
 
     completions, resets = Delays(), Delays()
@@ -357,11 +356,7 @@ def completion_figures(table):
 
 
 def cascade_figures(table):
-    table.require(CASCADE_COLUMNS)
-    times = table.time
-    vdd = supply(table)
-    cycles = clock_cycles(table, "v(clk)", vdd)
-    half = CLOCK_LEVEL * vdd
+    times, vdd, cycles, half = clocked(table, CASCADE_COLUMNS)
     clk3 = table["v(clk3)"]
 
     right = 0
