@@ -14,21 +14,7 @@ from lustick.layout import read_shapes
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lustick_dycml_buf_1", "lustick_tap")
 
-# Installed ahead of the venv's own site-packages through PYTHONPATH, so every
-# import of klayout in the child process fails as if it were not installed.
-HIDER = '''\
-import sys
-
-
-class HideKlayout:
-    def find_spec(self, name, path=None, target=None):
-        if name == "klayout" or name.startswith("klayout."):
-            raise ImportError(f"{name} is hidden by the fallback test")
-        return None
-
-
-sys.meta_path.insert(0, HideKlayout())
-'''
+HIDE = ROOT / "tests" / "cases" / "hide_klayout"
 
 
 # ==============================================================================
@@ -51,15 +37,13 @@ def run(arguments, env):
 
 
 @pytest.fixture(scope="module")
-def hidden(tmp_path_factory):
-    hide_dir = tmp_path_factory.mktemp("hide")
-    (hide_dir / "sitecustomize.py").write_text(HIDER)
-    env = environment(hide_dir)
+def hidden():
+    env = environment(HIDE)
 
     # the hiding must bite, and only on klayout
     blocked = run(["-c", "import klayout.db"], env)
     assert blocked.returncode != 0, "klayout.db still imports under the hider"
-    assert "is hidden by the fallback test" in blocked.stderr, blocked.stderr
+    assert "is hidden by a lustick test" in blocked.stderr, blocked.stderr
     assert run(["-c", "import gdstk"], env).returncode == 0
     return env
 

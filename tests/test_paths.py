@@ -20,20 +20,7 @@ EARLIER = {"gds":    "inv.gds",
            "gaps":   "inv_gaps.txt",
            "access": "inv_access.txt"}
 
-# Put ahead of lustick on PYTHONPATH, so that klayout fails to import in the child
-HIDER = '''\
-import sys
-
-
-class HideKlayout:
-    def find_spec(self, name, path=None, target=None):
-        if name == "klayout" or name.startswith("klayout."):
-            raise ImportError(f"{name} is hidden by the path test")
-        return None
-
-
-sys.meta_path.insert(0, HideKlayout())
-'''
+HIDE = ROOT / "tests" / "cases" / "hide_klayout"
 
 
 # ==============================================================================
@@ -163,14 +150,12 @@ def test_unknown_writer_is_refused(folder):
     assert_gone(folder, EARLIER.values())
 
 
-def test_klayout_writer_without_klayout_is_refused(folder, tmp_path_factory):
-    hide = tmp_path_factory.mktemp("hide")
-    (hide / "sitecustomize.py").write_text(HIDER)
-    env = environment(hide)
+def test_klayout_writer_without_klayout_is_refused(folder):
+    env = environment(HIDE)
 
     # the hiding must bite
     blocked = subprocess.run([sys.executable, "-c", "import klayout.db"], env=env, capture_output=True, text=True)
-    assert blocked.returncode != 0 and "is hidden by the path test" in blocked.stderr, blocked.stderr
+    assert blocked.returncode != 0 and "is hidden by a lustick test" in blocked.stderr, blocked.stderr
 
     result = compile_in(folder, EARLIER, "--writer", "klayout", env=env)
     assert_refused(result, "GDS writer 'klayout' needs klayout.db, which does not import here, so use gdstk or auto")
