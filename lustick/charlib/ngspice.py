@@ -14,7 +14,6 @@ from pathlib import Path
 KIT          = "ihp-sg13g2"
 MODEL_LIB    = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT    = "libs.tech/ngspice/.spiceinit"
-STDCELLS     = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 
 # ngspice exits 0 after a failed measure, an unknown vector or a line it could
