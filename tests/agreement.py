@@ -20,6 +20,13 @@ def first_two_cycles(table):
     return measure.Table({name: values[:keep] for name, values in table.columns.items()}, table.path)
 
 
+def both_figures(table):
+    """Figures of the buf and buf_completion reductions of one record."""
+    figures = dict(measure.buf_figures(table))
+    figures.update(measure.completion_figures(table))
+    return figures
+
+
 def read_meas(path):
     """The 'name = value' lines that a buf_check run printed, as written by records.py."""
     values = {}

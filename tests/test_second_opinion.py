@@ -19,9 +19,7 @@ VDD = 1.2
 @pytest.fixture(scope="module")
 def typical():
     table = measure.read_table(TYPICAL, measure.BUF_COLUMNS)
-    figures = dict(measure.buf_figures(table))
-    figures.update(measure.completion_figures(table))
-    return figures
+    return agreement.both_figures(table)
 
 
 @pytest.fixture(scope="module")

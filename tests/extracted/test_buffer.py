@@ -67,8 +67,7 @@ def test_source_input_capacitance_covers_every_corner(pins, pin, constant):
 @pytest.fixture(scope="module")
 def typical(buf_runs):
     table = agreement.first_two_cycles(buf_runs[TYPICAL][0])
-    figures = dict(measure.buf_figures(table))
-    figures.update(measure.completion_figures(table))
+    figures = agreement.both_figures(table)
     check = run("buf_check", TYPICAL).values
     return figures, check, CORNERS[TYPICAL].vdd
 
@@ -90,19 +89,19 @@ def test_broken_figures_disagree_with_meas(typical):
 # ==============================================================================
 
 def charge(table, voltage, current):
-    """Charge that the source delivered into the node, against the node's voltage."""
+    """Charge that the source delivered into the node, against the node's voltage, in rising voltage."""
     times, volts, amps = table.time, table[voltage], table[current]
     total, charges = 0.0, [0.0]
     for k in range(1, len(times)):
         # ngspice's source current flows from its + node through the source
         total -= 0.5 * (amps[k] + amps[k - 1]) * (times[k] - times[k - 1])
         charges.append(total)
-    return volts, charges
+    pairs = sorted(zip(volts, charges))
+    return [p[0] for p in pairs], [p[1] for p in pairs]
 
 
 def charge_at(volts, charges, v):
-    pairs = sorted(zip(volts, charges))
-    return measure.value_at([p[0] for p in pairs], [p[1] for p in pairs], v)
+    return measure.value_at(volts, charges, v)
 
 
 def shared_swing(vdd, load_f, y_curve, c1_curve, c1_scale=1.0):
