@@ -29,9 +29,11 @@ endif
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/lustick_site.lef
+KIT_CELLS := sg13g2_inv_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 LOADS    := $(foreach cell,$(CELLS),$(if $(shell grep -l '^MAX_CAPACITANCE_FF' cells/$(cell)/$(cell).py),build/loads/$(cell).sp))
 
-.PHONY: all netlist gds lef loads views rules check-rules test unit signoff extract extracted-test clean
+.PHONY: all netlist gds lef loads views models rules check-rules test unit signoff extract extracted-test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -75,6 +77,32 @@ views: $(LEFS)
 	cp $(LEFS) lef/
 
 # ------------------------------------------------------------------------------
+# characterisation, Liberty and Verilog, from the extracted cells
+# ------------------------------------------------------------------------------
+CHARACTERISED := lustick_dycml_buf_1
+CORNERS       := $(shell $(PYTHON) -m lustick.charlib corners)
+TYPICAL       := $(firstword $(CORNERS))
+RECORDS       := $(foreach cell,$(CHARACTERISED),$(CORNERS:%=build/charlib/$(cell)/%.json))
+LIBS          := $(CORNERS:%=build/lib/lustick_%.lib)
+MODELS        := $(CHARACTERISED:%=build/verilog/%.v)
+CHARLIB       := $(wildcard lustick/charlib/*.py)
+
+$(RECORDS) &: $(EXTRACTED) $(LOADS) benches/buf_pins.sp $(CHARLIB) signoff/lustick.limits.toml
+	$(PYTHON) -m lustick.charlib characterise $(CHARACTERISED) -o build/charlib
+
+$(LIBS) &: $(RECORDS) build/lef/lustick_tap.lef
+	$(PYTHON) -m lustick.charlib liberty $(RECORDS) -o build/lib
+
+$(MODELS) &: build/lib/lustick_$(TYPICAL).lib
+	$(PYTHON) -m lustick.charlib verilog $< -o build/verilog
+
+# characterises, then refreshes the committed copies
+models: $(LIBS) $(MODELS)
+	@mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
+
+# ------------------------------------------------------------------------------
 # rule table, from the kit's DRC deck
 # ------------------------------------------------------------------------------
 rules:
@@ -112,7 +140,7 @@ test: unit signoff extracted-test
 unit: gds lef loads
 	$(PYTHON) -m pytest -q tests --ignore=tests/extracted
 
-signoff: gds lef loads
+signoff: gds lef loads $(LIBS) $(MODELS)
 	signoff run signoff/lustick.toml
 
 extracted-test: extract
@@ -121,9 +149,6 @@ extracted-test: extract
 # ------------------------------------------------------------------------------
 # extracted netlists, for the project's own ngspice runs
 # ------------------------------------------------------------------------------
-KIT_CELLS := sg13g2_inv_1
-EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
-
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/lustick.toml
