@@ -33,7 +33,7 @@ KIT_CELLS := sg13g2_inv_1
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 LOADS    := $(foreach cell,$(CELLS),$(if $(shell grep -l '^MAX_CAPACITANCE_FF' cells/$(cell)/$(cell).py),build/loads/$(cell).sp))
 
-.PHONY: all netlist gds lef loads views models rules check-rules test unit signoff extract extracted-test clean
+.PHONY: all netlist gds lef loads views models sta rules check-rules test unit signoff extract extracted-test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -80,7 +80,7 @@ views: $(LEFS)
 # characterisation, Liberty and Verilog, from the extracted cells
 # ------------------------------------------------------------------------------
 CHARACTERISED := lustick_dycml_buf_1
-CORNERS       := $(shell $(PYTHON) -m lustick.charlib corners)
+CORNERS       := $(shell $(PYTHON) -m lustick.charlib corners 2>/dev/null)
 TYPICAL       := $(firstword $(CORNERS))
 RECORDS       := $(foreach cell,$(CHARACTERISED),$(CORNERS:%=build/charlib/$(cell)/%.json))
 LIBS          := $(CORNERS:%=build/lib/lustick_%.lib)
@@ -101,6 +101,12 @@ models: $(LIBS) $(MODELS)
 	@mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+
+# two buffers in a chain, timed by OpenSTA at every corner; the pulse-width lines are printed
+sta: $(LIBS)
+	@mkdir -p build/sta
+	LIB_DIR=build/lib sta -no_init -exit sta/chain2/report.tcl > build/sta/chain2.txt
+	@awk '/^===/ { print } /^Pin:/ { on = 1 } on && /^Pin:|pulse width|slack/ { print } /slack/ { on = 0 }' build/sta/chain2.txt
 
 # ------------------------------------------------------------------------------
 # rule table, from the kit's DRC deck
@@ -135,7 +141,7 @@ FORCE:
 # ------------------------------------------------------------------------------
 # The tests of tests/extracted run the project's own ngspice decks on the
 # extracted cells and read the sign-off's figures, so they follow it.
-test: unit signoff extracted-test
+test: unit signoff extracted-test sta
 
 unit: gds lef loads
 	$(PYTHON) -m pytest -q tests --ignore=tests/extracted

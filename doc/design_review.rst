@@ -6,9 +6,9 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 18, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
-abutment, original, pex and faults checks of the signoff run of issue 18, and the buffer's benches run after
-extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair,
+of issue 12, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
+abutment, original, pex, logic, liberty, arcs, rebuilt and faults checks of the signoff run of issue 12, and the
+buffer's benches run after extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair,
 section 4 those on the buffer's circuit and benches, and section 5 the findings of the second review of the landed
 cells that issue 18 repairs.
 
@@ -30,7 +30,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - A DyCML output swings only to about 0.6 x VDD, so 50% delay thresholds and a rail-based logic check are never met.
      - high
      - Levels are stated (section 5.2). The DyCML library takes delay at 70% of VDD and slew from 90% to 50%, and the static cells go in a second library (section 8).
-     - The buffer's delays are taken at 0.70 x VDD by ``lustick/measure.py`` (``tests/test_measure.py``). ``lustick:logic``, ``lustick:liberty`` and ``lustick:arcs`` wait for characterisation in issue 12.
+     - The buffer's delays are taken at 0.70 x VDD by ``lustick/measure.py`` (``tests/test_measure.py``). Its Liberty files take delay at 70% of VDD and slew from 90% to 50%, and ``signoff/lustick.toml`` gives signoff the DyCML ``levels``, ``legal`` and ``precharge = "!CLK"``. In the signoff run of issue 12 logic (25 items), liberty (49) and arcs (76) pass at all four corners. The second library file for static cells waits for those cells (``brief:cell:lustick_inv_1``).
    * - R2
      - One spread over evaluation and precharge edges reads 67% on a cell with no data-dependent spread.
      - high
@@ -40,7 +40,7 @@ The findings R1 to R7 and B1 to B4 are listed below. Section numbers refer to th
      - At 0.9 V the C1 node ends at 0.36 to 0.54 V, at or below the next stage's M1 threshold, so a chain clocked from it stalls.
      - high
      - A restoring completion stage drives ``CLKO`` rail to rail, and Liberty has a CLK to ``CLKO`` arc (section 5.1).
-     - The buffer senses its outputs (H1 below). ``CLKO`` reaches within 0.005 x VDD of its rails at three corners and stays low at slow_0p90V_125C, where t_c exceeds the 1 ns phase (``lustick:spec:buf_clko``). ``lustick:spec:stbuf_chain`` and ``lustick:arcs`` are not built yet.
+     - The buffer senses its outputs (H1 below). ``CLKO`` reaches within 0.005 x VDD of its rails at three corners and stays low at slow_0p90V_125C, where t_c exceeds the 1 ns phase (``lustick:spec:buf_clko``). The Liberty arc from CLK to ``CLKO`` passes signoff's arcs check at all four corners in the signoff run of issue 12. ``lustick:spec:stbuf_chain`` is not built yet.
    * - R4
      - A CPL network fed by a reduced-swing output has almost no gate drive at slow_0p90V_125C, while benches with rail inputs pass.
      - high
@@ -154,7 +154,7 @@ that now cover them.
 ===============================================
 
 Findings H1 and H2 of the first review and H6 to H10 of the review of the changed plan concern the buffer that issue
-11 rebuilds. Figures are from the signoff run of issue 11 and from ``signoff sim`` on the same extracted cell, with
+11 rebuilds and issue 12 characterises. Figures are from the signoff run of issue 11 and from ``signoff sim`` on the same extracted cell, with
 every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). The findings are listed below.
 
 .. list-table::
@@ -181,6 +181,11 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
      - high
      - ``benches/buf_cascade.sp`` counts a pattern right only when the last stage's ``CLKO`` reaches 0.9 x VDD before its clock falls and its outputs are at the DyCML levels.
      - 3 x t_c - 2 x t_r is 777 ps at typ_1p20V_25C, where the cascade passes, and 1.38 ns at slow_1p08V_125C, where it fails. Open: ``lustick:spec:buf_cascade``.
+   * - H7
+     - Setup slack cannot bound a self-timed chain's period, because each stage's capture clock is its driver's ``CLKO``.
+     - high
+     - CLK to ``CLKO`` is a combinational positive-unate arc, and the CLK pin's ``min_pulse_width_high`` is t_c of a stage whose outputs carry their ``max_capacitance`` and whose CLK comes from a ``CLKO`` like its own (383, 662, 680 and 1274 ps at the four corners in the characterisation of issue 12).
+     - ``sta/chain2/`` (``make sta``) times two buffers at every corner. OpenSTA carries the clock through ``u1/CLKO`` to ``u2/CLK`` and reports the pulse-width check at both CLK pins. At a 2 ns period both pass at three corners and fail at slow_0p90V_125C (slack -0.274 and -0.744 ns). OpenSTA checks pulse width only where a clock tree ends, so the script cuts each stage's CLK to ``CLKO`` arc in turn to end the tree there. ``tests/test_models.py`` holds the width above the table's unloaded CLK to ``CLKO`` delay. The block's period and its bench come in issue 19 (``lustick:routed``).
    * - H8
      - Inputs return high while the next stage still evaluates.
      - high
@@ -190,7 +195,7 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
      - The bench load waited for a Liberty file written later.
      - medium
      - ``MAX_CAPACITANCE_FF`` in the cell's source is three inputs plus 5 fF of wire, for ``CLKO`` three CLK pins plus 5 fF. ``make`` writes it for the benches.
-     - ``tests/test_benches.py`` holds the bench parameters equal to the source. ``tests/extracted/test_buffer.py`` holds the source's input capacitance to the project's own run of ``benches/buf_pins.sp`` at all four corners (A 1.062, A_N 1.155, CLK 18.37 fF at most, against 1.1, 1.2 and 18.5 fF stated, in the run of issue 18).
+     - ``tests/test_benches.py`` holds the bench parameters equal to the source. ``tests/extracted/test_buffer.py`` holds the source's input capacitance to the project's own run of ``benches/buf_pins.sp`` at all four corners (A 1.062, A_N 1.155, CLK 18.37 fF at most, against 1.1, 1.2 and 18.5 fF stated, in the run of issue 18). The Liberty writer takes each output's ``max_capacitance`` and the end of its load axis from the same source, and ``tests/test_models.py`` holds the committed Liberty equal to it at every corner.
    * - H10
      - An area target below every drawn estimate.
      - medium

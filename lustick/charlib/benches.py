@@ -31,6 +31,8 @@ DATA_SLEW_NS   = SLEWS_NS[-1]
 STEP           = 10e-12
 START          = 50e-12
 HIGH_TIME      = 1.0e-9     # evaluation, as at 500 MHz
+PULSE_HIGH_TIME = 2.0e-9    # long enough for a loaded CLKO at the slowest corner
+PULSE_SLEWS_NS = SLEWS_NS[2:]   # about the slews of a loaded CLKO
 LOW_TIME       = 0.6e-9
 
 # setup and hold
@@ -85,27 +87,28 @@ def _clock(cell):
             f"{{fall}} {{vdd}} {{fall + ramp}} 0)")
 
 
-def _loads(cell, swept):
+def _loads(cell, swept, others=None):
     lines = []
     for output in [o.name for o in cell.outputs] + [cell.completion]:
-        value = "{cl}" if output == swept else f"{LEAST_LOAD_FF:g}f"
+        other = LEAST_LOAD_FF if others is None else others[output]
+        value = "{cl}" if output == swept else f"{other:g}f"
         lines.append(f"C{output.lower()} {output} 0 {value}")
     return lines
 
 
-def _stop():
+def _stop(high_time=HIGH_TIME):
     # each point runs only as long as its own ramps need
     return [
         f"let ramp = s / {SLEW_SPAN:g}",
-        f"let fall = {START:.6g} + ramp + {HIGH_TIME:.6g}",
+        f"let fall = {START:.6g} + ramp + {high_time:.6g}",
         f"let stop = fall + ramp + {LOW_TIME:.6g}",
     ]
 
 
-def _grid_control(loads_ff, body):
+def _grid_control(loads_ff, body, slews_ns=SLEWS_NS):
     return [
         ".control",
-        f"compose slews values {_values(SLEWS_NS, 1e-9)}",
+        f"compose slews values {_values(slews_ns, 1e-9)}",
         f"compose loads values {_values(loads_ff, 1e-15)}",
         "* made here, in the const plot, so that every later tran plot sees the same vectors",
         *[f"let {name} = 0" for name in ("s", "c", "ramp", "fall", "stop")],
@@ -114,7 +117,8 @@ def _grid_control(loads_ff, body):
         "  let j = 0",
         "  while j < length(loads)",
         "    let s = slews[i]",
-        "    let c = loads[j]",
+        # ngspice makes a one-value compose a scalar, which cannot be indexed
+        "    let c = loads[j]" if len(loads_ff) > 1 else "    let c = loads",
         "    alterparam slew = $&s",
         "    alterparam cl = $&c",
         "    reset",
@@ -171,18 +175,28 @@ def delay_deck(cell, output, vdd):
     return "\n".join(lines + _grid_control(loads_ff, body)) + "\n"
 
 
-def completion_deck(cell, vdd):
-    """CLK to CLKO over slews x loads, in each state that discharges an output."""
+def completion_deck(cell, vdd, loaded=False):
+    """CLK to CLKO over slews x loads, in each state that discharges an output.
+
+    LOADED puts every output at its max_capacitance and CLKO at its own alone,
+    as in a chain, for the least high pulse on CLK.
+    """
     levels = Levels(vdd)
-    loads_ff = load_axis(cell.max_capacitance_ff[cell.completion])
-    lines = _head(f"{cell.name}: {cell.clock} to {cell.completion}, every discharging state",
-                  cell, HIGH_TIME)
+    if loaded:
+        loads_ff = (cell.max_capacitance_ff[cell.completion],)
+        others = cell.max_capacitance_ff
+    else:
+        loads_ff = load_axis(cell.max_capacitance_ff[cell.completion])
+        others = None
+    title = "every output at max_capacitance" if loaded else "every discharging state"
+    high_time = PULSE_HIGH_TIME if loaded else HIGH_TIME
+    lines = _head(f"{cell.name}: {cell.clock} to {cell.completion}, {title}", cell, high_time)
     first = cell.outputs[0].discharge
     lines += [f"V{pin.lower()} {pin} 0 {levels.level(bit):.6g}" for pin, bit in first.items()]
-    lines += [_instance(cell), *_loads(cell, cell.completion)]
+    lines += [_instance(cell), *_loads(cell, cell.completion, others)]
     out = cell.completion.lower()
     clk = cell.clock.lower()
-    body = _stop()
+    body = _stop(high_time)
     for number, output in enumerate(cell.outputs):
         if number:
             body += ["reset"]
@@ -195,7 +209,7 @@ def completion_deck(cell, vdd):
             f"meas tran s_fall trig v({out}) val={SLEW_HIGH * vdd:.6g} fall=1 targ v({out}) val={SLEW_LOW * vdd:.6g} fall=1",
             f"echo point $&i $&j state {number} d_rise $&d_rise s_rise $&s_rise d_fall $&d_fall s_fall $&s_fall",
         ]
-    return "\n".join(lines + _grid_control(loads_ff, body)) + "\n"
+    return "\n".join(lines + _grid_control(loads_ff, body, PULSE_SLEWS_NS if loaded else SLEWS_NS)) + "\n"
 
 
 # ==============================================================================

@@ -39,6 +39,8 @@ def jobs(cell, corner, root="."):
                                corner, netlist, weight=2))
     listed.append(pool.Job(f"{tag}/delay_{cell.completion}", benches.completion_deck(cell, vdd),
                            corner, netlist, weight=3))
+    listed.append(pool.Job(f"{tag}/pulse", benches.completion_deck(cell, vdd, loaded=True),
+                           corner, netlist, weight=1))
     for pin in cell.data_pins:
         for kind in ("setup", "hold"):
             listed.append(pool.Job(f"{tag}/{kind}_{pin}", benches.constraint_deck(cell, pin, kind, vdd),
@@ -151,8 +153,16 @@ def reduce(cell, corner, runs):
     record["loads_pf"][cell.completion] = [load * PF_OF_FF for load in loads_ff]
     completion = completion_tables(points, len(cell.outputs), loads_ff)
     record["arcs"][cell.completion] = completion
-    record["min_pulse_width_high_ns"] = pulse_width(
-        slews, [row[-1] for row in completion["cell_rise"]], [row[-1] for row in completion["rise_transition"]])
+
+    # t_c with every output loaded as in a chain, which the tables' side loads are not
+    log = runs[f"{tag}/pulse"].folder / "run.log"
+    pulse_slews = list(benches.PULSE_SLEWS_NS)
+    points = read_points(log, len(pulse_slews), 1, COMPLETION_NAMES, states=len(cell.outputs))
+    delays = [max(points[(i, 0, k)]["d_rise"] for k in range(len(cell.outputs))) * NS
+              for i in range(len(pulse_slews))]
+    transitions = [max(points[(i, 0, k)]["s_rise"] for k in range(len(cell.outputs))) * NS
+                   for i in range(len(pulse_slews))]
+    record["min_pulse_width_high_ns"] = pulse_width(pulse_slews, delays, transitions)
 
     for pin in cell.data_pins:
         record["constraints"][pin] = {}

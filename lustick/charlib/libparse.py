@@ -85,7 +85,7 @@ def parse(text, path="<liberty>"):
                 group.attributes[name] = _unquote(value)
             elif mark == "(":
                 values = []
-                while tokens[index][0] != ")":
+                while index < len(tokens) and tokens[index][0] != ")":
                     value, _ = take()
                     if value != ",":
                         values.append(_unquote(value))

@@ -20,7 +20,13 @@ class Job:
 
 def workers(requested=None):
     # the cores this process may use, as nproc counts them
-    count = requested or int(os.environ.get("LUSTICK_JOBS", "0") or 0) or len(os.sched_getaffinity(0))
+    if requested is None:
+        setting = os.environ.get("LUSTICK_JOBS", "")
+        try:
+            requested = int(setting) if setting else len(os.sched_getaffinity(0))
+        except ValueError:
+            raise ValueError(f"LUSTICK_JOBS={setting} is not a count") from None
+    count = requested
     if count < 1:
         raise ValueError(f"{count} workers")
     return count

@@ -20,6 +20,8 @@ def expression(function):
     """A Liberty function as a Verilog expression."""
     if not re.fullmatch(r"[\w\s()!&|^*+']+", function):
         raise VerilogError(f"function '{function}' holds an operator this writer does not know")
+    if re.search(r"[\w)]\s+[\w(!]", function):
+        raise VerilogError(f"function '{function}': an AND written as a space is not written")
     text = function.replace("!", "~").replace("*", "&").replace("+", "|")
     if "'" in text:
         raise VerilogError(f"function '{function}': postfix negation is not written")

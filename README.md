@@ -13,7 +13,7 @@ Two commands build and check everything, run from the repository root.
 | command | does |
 | --- | --- |
 | `make` | checks the rule table against the kit deck, then builds every view of every cell: schematic SPICE, GDS, LEF, the site LEF and the committed copies in `lef/` |
-| `make test` | runs the unit tests, then `signoff run signoff/lustick.toml`, then the tests of `tests/extracted` on the extracted cells |
+| `make test` | runs the unit tests, characterises the cells (Liberty in `build/lib/`, Verilog in `build/verilog/`), then runs `signoff run signoff/lustick.toml` and the tests of `tests/extracted` on the extracted cells |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. `make` checks
 the rule table against the deck under the `PDK_ROOT` it is given, again whenever that folder or its deck changes, and
@@ -25,7 +25,8 @@ python3 -m venv .venv          && .venv/bin/pip install -r requirements.txt
 python3.11 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt
 ```
 
-`.venv` holds lustick's own Python (`klayout` from PyPI, `gdstk`, `pytest`) and needs Python 3.11 or newer.
+`.venv` holds lustick's own Python (`klayout` from PyPI, `gdstk`, `pytest`, and `matplotlib` for the datasheet's
+plots) and needs Python 3.11 or newer.
 `.venv-hdl21` holds Hdl21 and ihp-hdl21 7.0.0, kept apart because Hdl21 pins its own dependencies. ihp-hdl21
 7.0.0 installs only on Python 3.10, 3.11 or 3.12, so where `python3` is 3.13 the Hdl21 venv is made with
 `python3.12`, `python3.11` or `python3.10`. `.ci/run` takes `python3` when it is one of these and otherwise the
@@ -73,7 +74,8 @@ shorter than Gat.a (0.13 um), a width or length off the 5 nm grid, and `m` other
 ## 2. Sign-off
 
 The project needs the `signoff` command, which judges what lustick builds: DRC and LVS in the kit's decks,
-extraction, LEF, abutment, originality, and later the models and the specification rows. The last line of its
+extraction, LEF, abutment, originality, the Verilog and Liberty models against fresh ngspice runs, and the
+specification rows. The last line of its
 output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending
 list, `signoff/pending`, which holds every row, cell and fault of the specification not built yet, each with its
 reason. No release is cut while that list holds a row. `signoff/lustick.limits.toml` is the locked specification
@@ -86,7 +88,7 @@ The cells built so far are listed below.
 | cell | what | state |
 | --- | --- | --- |
 | `lustick_tap` | n+ tie of the NWell to VDD, p+ tie of the substrate to VSS, 0.96 x 3.36 um | drawn, clean in DRC and LVS |
-| `lustick_dycml_buf_1` | DyCML buffer with a completion output `CLKO` sensed from Y and Y_N and gated by CLK, 32.16 x 3.36 um (108.1 um2) | drawn, clean in DRC and LVS; benches run after extraction, rows open as listed in `signoff/pending` |
+| `lustick_dycml_buf_1` | DyCML buffer with a completion output `CLKO` sensed from Y and Y_N and gated by CLK, 32.16 x 3.36 um (108.1 um2) | drawn, clean in DRC and LVS; characterised at four corners (logic, liberty and arcs pass); benches run after extraction, rows open as listed in `signoff/pending` |
 
 Every row cell is 3.36 um high on the 0.48 um `lustick_site`, with Metal1 rails centred on its top and bottom edges
 and NWell and pSD edges at the same height in every logic cell. Near each side an edge band of 0.11 um holds only
@@ -174,7 +176,52 @@ edge or sense of each figure and expects the comparison to fail. The tests in `t
 on the buffer as now drawn, and compare the worst of the project's own `buf` runs over the four corners with the
 figures in signoff's `build/signoff/lustick/report.json`. No test runs `signoff`.
 
-## 6. Adding a cell
+## 6. Characterisation
+
+`make models` characterises every logic cell at the four corners of the limits file and refreshes the committed
+Liberty (`lib/lustick_CORNER.lib`) and Verilog (`verilog/NAME.v`), which signoff's rebuilt check holds to a fresh
+build. `make test` builds the same files under `build/` and leaves the committed ones alone. The steps are
+`python -m lustick.charlib characterise NAME -o build/charlib`, then `liberty` and `verilog` on what it wrote.
+
+`lustick/charlib` writes one ngspice deck an arc and a corner and runs them in a pool of one worker a core
+(`nproc`, or `LUSTICK_JOBS`), each ngspice on one thread in a run folder of its own under `build/charlib/NAME/`.
+Each delay deck loops over 5 CLK slews (10 to 240 ps) and 5 loads, from 1 fF to the output's `max_capacitance` in
+the cell's source, inside its control block, with a transient step of at most 10 ps. The outputs not swept carry
+1 fF. Data inputs sit at the DyCML levels, 0.4 x VDD and VDD - 0.1 V. The decks are listed below.
+
+| deck | gives |
+| --- | --- |
+| `delay_Y`, `delay_Y_N` | CLK rise to the discharging output's fall and CLK fall to its precharge rise, their slews, and the energy from VDD of each CLK edge |
+| `delay_CLKO` | CLK to `CLKO`, the slower of the two discharging states at each point |
+| `pulse` | CLK to `CLKO` with every output at its `max_capacitance`, as in a chain, for the CLK pin's `min_pulse_width_high` |
+| `setup_PIN`, `hold_PIN` | the least setup of a data fall before CLK rises and the least hold of its return after CLK falls, by a 7-step bisection inside the run, at 3 CLK slews |
+| `leakage` | the power of every source at the DC point, CLK held low or high, in each data state |
+| `pins` | `benches/buf_pins.sp`, the input capacitances as charge over swing |
+
+Delays are taken at 70% of VDD and slews from 90% to 50%, because a DyCML output falls only to about 0.2 x VDD. A
+setup or hold point passes while the discharging output still reaches 0.7 x VDD within 110% of its reference delay
+and, as CLK falls after the 1 ns phase of the 500 MHz clock, the swing keeps 90% of its reference. The hold is taken
+against CLK falling and is negative: a data input may return high that long before the stage's CLK falls, which is
+what a driving stage does when it precharges. A point that never passes fails the run.
+
+Liberty gives each DyCML gate a rising_edge arc from CLK to each data output's fall, a falling_edge arc to its
+precharge rise, and a combinational positive-unate arc from CLK to `CLKO`, so that OpenSTA carries the clock through
+a chain. The CLK pin's `min_pulse_width_high` is t_c of a stage whose outputs carry their `max_capacitance` and whose
+CLK comes from a `CLKO` like its own. `lustick_tap` is a physical-only cell. The Verilog model's `specify` delays are
+the middle entries of the typical file's tables, and the file says so.
+
+`sta/chain2/` times two buffers in a chain with OpenSTA at every corner and reports the pulse-width check of each
+CLK pin (`make sta`, which `make test` runs last). OpenSTA checks pulse width only where a clock tree ends, and the
+CLK to `CLKO` arc carries the tree on, so the script cuts each stage's arc in turn while it reports that stage.
+
+`tests/test_charlib.py` tests the readers, the table builders, the Liberty reader and writers on hand-written
+inputs in `tests/cases/charlib/`, and `tests/test_models.py` holds the committed Liberty to the cell's source.
+`tests/extracted/test_charlib.py` compares the typical record's setup, hold, energy and leakage each at one point
+with a second simulation of its own (decks in `tests/cases/charlib_second/`), and reruns one point of the delay deck
+at a 1 ps step. signoff's arcs check simulates the delays, slews, capacitances, energies and leakage again, but not
+setup, hold or pulse width.
+
+## 7. Adding a cell
 
 A new cell needs a folder `cells/NAME/` with `NAME.py`, an Hdl21 module of the same name with directed ports and
 `VDD`, `VSS` as inouts, and `NAME.stk`. The Makefile and the tests take the cell list from `cells/*/`, so the cell
@@ -182,7 +229,7 @@ is built and checked against the edge band at once. It must also be added to `ce
 which a test holds equal to that list, and its row and fault entries in `signoff/pending` are removed as signoff
 starts to pass them.
 
-## 7. Repository
+## 8. Repository
 
 The repository is laid out as below.
 
@@ -194,10 +241,13 @@ The repository is laid out as below.
 | `lustick/netlist.py` | runs a cell's Hdl21 source in `.venv-hdl21` and writes its LVS schematic |
 | `lustick/loads.py` | reads `MAX_CAPACITANCE_FF` from a cell's source and writes it as ngspice parameters |
 | `lustick/measure.py` | reduces the benches' `wrdata` tables to their figures, standard library only |
-| `lustick/charlib/` | the project's own ngspice runs at a corner, on the extracted cells |
+| `lustick/charlib/` | the project's own ngspice runs on the extracted cells, characterisation, and the Liberty and Verilog writers |
+| `lib/`, `verilog/` | committed Liberty of each corner and Verilog model of each logic cell, generated by `make models` |
+| `sta/` | OpenSTA scripts that time chains of the cells |
 | `benches/` | ngspice decks for signoff's `[[bench]]` entries |
 | `cells/NAME/` | Hdl21 source and stick diagram of each cell |
 | `lef/` | committed LEF of every cell and of the site, held to the fresh build by signoff's rebuilt check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` inputs written here (among them the reference edge band and the buffer's records), `tests/faults/` patches that plant a deliberate bug in a copy, `tests/extracted/` tests that run after signoff on the extracted cells |
 | `doc/design_review.rst` | the faults found in the plan and how each is covered |
+| `doc/datasheet.rst` | the cells' datasheet, with tables and plots written by `doc/figures.py` from a signoff run |
