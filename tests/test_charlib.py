@@ -33,13 +33,13 @@ NAMES   = ("d_fall", "s_fall")
 # ==============================================================================
 
 def test_points_of_a_grid():
-    points = read_points(CASES / "delay.log", 2, 3, NAMES)
+    points = read_points(CASES / "delay_points.txt", 2, 3, NAMES)
     assert sorted(points) == [(i, j) for i in range(2) for j in range(3)]
     assert points[(1, 2)] == {"d_fall": 2.23e-11, "s_fall": 3.23e-11}
 
 
 def test_points_of_a_grid_in_states():
-    points = read_points(CASES / "completion.log", 2, 2, ("d_rise",), states=2)
+    points = read_points(CASES / "completion_points.txt", 2, 2, ("d_rise",), states=2)
     assert len(points) == 8
     assert points[(1, 0, 1)] == {"d_rise": 6.2e-11}
 
