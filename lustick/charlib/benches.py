@@ -12,37 +12,37 @@ SLEW_HIGH     = 0.90
 SLEW_LOW      = 0.50
 SLEW_SPAN     = SLEW_HIGH - SLEW_LOW
 
-# DyCML data levels, section 5.2
+# DyCML data levels
 LOW_FRAC      = 0.40
 HIGH_DROP_V   = 0.10
 
 # ------------------------------------------------------------------------------
 # grid
 # ------------------------------------------------------------------------------
-SLEWS_NS       = (0.01, 0.03, 0.06, 0.12, 0.24)
-LOAD_POINTS    = 5
-LEAST_LOAD_FF  = 1.0        # first load point, and the load of every output not swept
+SLEWS_NS            = (0.01, 0.03, 0.06, 0.12, 0.24)
+LOAD_POINTS         = 5
+LEAST_LOAD_FF       = 1.0        # first load point, and the load of every output not swept
 CONSTRAINT_SLEWS_NS = (0.01, 0.06, 0.24)
-DATA_SLEW_NS   = SLEWS_NS[-1]
+DATA_SLEW_NS        = SLEWS_NS[-1]
 
 # ------------------------------------------------------------------------------
 # timing of one point, s
 # ------------------------------------------------------------------------------
-STEP           = 10e-12
-START          = 50e-12
-HIGH_TIME      = 1.0e-9     # evaluation, as at 500 MHz
-PULSE_HIGH_TIME = 2.0e-9    # long enough for a loaded CLKO at the slowest corner
-PULSE_SLEWS_NS = SLEWS_NS[2:]   # about the slews of a loaded CLKO
-LOW_TIME       = 0.6e-9
+STEP                = 10e-12
+START               = 50e-12
+HIGH_TIME           = 1.0e-9         # evaluation, as at 500 MHz
+PULSE_HIGH_TIME     = 2.0e-9         # long enough for a loaded CLKO at the slowest corner
+PULSE_SLEWS_NS      = SLEWS_NS[2:]   # about the slews of a loaded CLKO
+LOW_TIME            = 0.6e-9
 
 # setup and hold
-BISECTION_STEPS = 7
-SETUP_RANGE    = (-200e-12, 200e-12)    # data fall before CLK rises
-HOLD_RANGE     = (-500e-12, 0.0)    # data return after CLK falls
-NEVER          = 1e-6                   # a return after the run ends
-PUSHOUT        = 1.10       # delay may grow by 10%
-SWING_KEPT     = 0.90       # of the reference swing at the end of evaluation
-EVALUATION     = 1.0e-9     # CLK high, as at 500 MHz
+BISECTION_STEPS     = 7
+SETUP_RANGE         = (-200e-12, 200e-12)    # data fall before CLK rises
+HOLD_RANGE          = (-500e-12, 0.0)        # data return after CLK falls
+NEVER               = 1e-6                   # a return after the run ends
+PUSHOUT             = 1.10           # delay may grow by 10%
+SWING_KEPT          = 0.90           # of the reference swing at the end of evaluation
+EVALUATION          = 1.0e-9         # CLK high, as at 500 MHz
 
 
 @dataclass(frozen=True)
