@@ -149,10 +149,10 @@ def test_unknown_constraint():
 
 @pytest.mark.parametrize("kind, start, end", [("setup", "1.1", "0.48"), ("hold", "0.48", "1.1")])
 def test_constraint_data_edge(kind, start, end):
-    lines = benches.constraint_deck(BUFFER, "A", kind, VDD).splitlines()
-    source = [line for line in lines if line.startswith("Va A 0 ")]
-    assert len(source) == 1
-    assert source[0].startswith(f"Va A 0 pwl(0 {start} ") and source[0].endswith(f" {end})")
+    lines = [line.strip() for line in benches.constraint_deck(BUFFER, "A", kind, VDD).splitlines()]
+    assert f"Va A 0 pwl(0 {start})" in lines
+    edges = {line for line in lines if line.startswith("alter @va[pwl]")}
+    assert edges == {f"alter @va[pwl] = [ 0 {start} $&t_start {start} $&t_end {end} ]"}
     assert "Va_n A_N 0 1.1" in lines
 
 

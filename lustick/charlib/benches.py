@@ -82,47 +82,51 @@ def _instance(cell):
 
 
 def _clock(cell):
-    # straight ramps, rail to rail, whose 90% to 50% part takes the slew
-    return (f"V{cell.clock.lower()} {cell.clock} 0 pwl(0 0 {{start}} 0 {{start + ramp}} {{vdd}} "
-            f"{{fall}} {{vdd}} {{fall + ramp}} 0)")
+    # each point sets its own ramps with alter, which needs no reset
+    return f"V{cell.clock.lower()} {cell.clock} 0 pwl(0 0)"
+
+
+def _clock_ramps(cell, vdd, start, high_time, low_time):
+    """Control lines: straight ramps, rail to rail, whose 90% to 50% part takes the slew s."""
+    return [
+        f"let ramp = s / {SLEW_SPAN:g}",
+        f"let top = {start:.6g} + ramp",
+        f"let fall = top + {high_time:.6g}",
+        "let bottom = fall + ramp",
+        f"let stop = bottom + {low_time:.6g}",
+        f"alter @v{cell.clock.lower()}[pwl] = [ 0 0 {start:.6g} 0 $&top {vdd:.6g} $&fall {vdd:.6g} $&bottom 0 ]",
+    ]
 
 
 def _loads(cell, swept, others=None):
     lines = []
     for output in [o.name for o in cell.outputs] + [cell.completion]:
         other = LEAST_LOAD_FF if others is None else others[output]
-        value = "{cl}" if output == swept else f"{other:g}f"
-        lines.append(f"C{output.lower()} {output} 0 {value}")
+        value = LEAST_LOAD_FF if output == swept else other
+        lines.append(f"C{output.lower()} {output} 0 {value:g}f")
     return lines
 
 
-def _stop(high_time=HIGH_TIME):
-    # each point runs only as long as its own ramps need
-    return [
-        f"let ramp = s / {SLEW_SPAN:g}",
-        f"let fall = {START:.6g} + ramp + {high_time:.6g}",
-        f"let stop = fall + ramp + {LOW_TIME:.6g}",
-    ]
+# made in the const plot before the first tran, so that every tran plot sees them
+CONST = ("i", "s", "c", "ramp", "top", "fall", "bottom", "stop")
 
 
-def _grid_control(loads_ff, body, slews_ns=SLEWS_NS):
+def _grid_control(cell, vdd, swept, loads_ff, body, high_time=HIGH_TIME, slews_ns=SLEWS_NS):
     return [
         ".control",
         f"compose slews values {_values(slews_ns, 1e-9)}",
         f"compose loads values {_values(loads_ff, 1e-15)}",
-        "* made here, in the const plot, so that every later tran plot sees the same vectors",
-        *[f"let {name} = 0" for name in ("s", "c", "ramp", "fall", "stop")],
-        "let i = 0",
+        *[f"let {name} = 0" for name in CONST],
         "while i < length(slews)",
         "  let j = 0",
         "  while j < length(loads)",
         "    let s = slews[i]",
         # ngspice makes a one-value compose a scalar, which cannot be indexed
         "    let c = loads[j]" if len(loads_ff) > 1 else "    let c = loads",
-        "    alterparam slew = $&s",
-        "    alterparam cl = $&c",
-        "    reset",
+        *["    " + line for line in _clock_ramps(cell, vdd, START, high_time, LOW_TIME)],
+        f"    alter c{swept.lower()} = $&c",
         *["    " + line for line in body],
+        "    destroy all",
         "    let j = j + 1",
         "  end",
         "  let i = i + 1",
@@ -132,14 +136,11 @@ def _grid_control(loads_ff, body, slews_ns=SLEWS_NS):
     ]
 
 
-def _head(title, cell, high_time):
+def _head(title, cell):
     return [
         f"* {title}",
-        f".param slew={SLEWS_NS[0]}n cl={LEAST_LOAD_FF:g}f",
-        f".param ramp={{slew / {SLEW_SPAN:g}}} start={START:.6g}",
-        f".param fall={{start + ramp + {high_time:.6g}}}",
         ".option klu method=gear",
-        "Vdd VDD 0 {vdd}",
+        f"Vdd VDD 0 {{vdd}}",
         _clock(cell),
     ]
 
@@ -154,13 +155,12 @@ def delay_deck(cell, output, vdd):
     state = cell.output(output).discharge
     loads_ff = load_axis(cell.max_capacitance_ff[output])
     lines = _head(f"{cell.name}: {cell.clock} to {output}, "
-                  + " ".join(f"{pin}={bit}" for pin, bit in state.items()), cell, HIGH_TIME)
+                  + " ".join(f"{pin}={bit}" for pin, bit in state.items()), cell)
     lines += [f"V{pin.lower()} {pin} 0 {levels.level(bit):.6g}" for pin, bit in state.items()]
     lines += [_instance(cell), *_loads(cell, output)]
     out = output.lower()
     clk = cell.clock.lower()
     body = [
-        *_stop(),
         f"tran {STEP:.6g} $&stop 0 {STEP:.6g}",
         f"meas tran d_fall trig v({clk}) val={levels.delay:.6g} rise=1 targ v({out}) val={levels.delay:.6g} fall=1",
         f"meas tran s_fall trig v({out}) val={SLEW_HIGH * vdd:.6g} fall=1 targ v({out}) val={SLEW_LOW * vdd:.6g} fall=1",
@@ -172,7 +172,7 @@ def delay_deck(cell, output, vdd):
         "echo point $&i $&j d_fall $&d_fall s_fall $&s_fall d_rise $&d_rise s_rise $&s_rise "
         "v_low $&v_low q_eval $&q_eval q_pre $&q_pre fall $&fall stop $&stop",
     ]
-    return "\n".join(lines + _grid_control(loads_ff, body)) + "\n"
+    return "\n".join(lines + _grid_control(cell, vdd, output, loads_ff, body)) + "\n"
 
 
 def completion_deck(cell, vdd, loaded=False):
@@ -189,17 +189,14 @@ def completion_deck(cell, vdd, loaded=False):
         loads_ff = load_axis(cell.max_capacitance_ff[cell.completion])
         others = None
     title = "every output at max_capacitance" if loaded else "every discharging state"
-    high_time = PULSE_HIGH_TIME if loaded else HIGH_TIME
-    lines = _head(f"{cell.name}: {cell.clock} to {cell.completion}, {title}", cell, high_time)
+    lines = _head(f"{cell.name}: {cell.clock} to {cell.completion}, {title}", cell)
     first = cell.outputs[0].discharge
     lines += [f"V{pin.lower()} {pin} 0 {levels.level(bit):.6g}" for pin, bit in first.items()]
     lines += [_instance(cell), *_loads(cell, cell.completion, others)]
     out = cell.completion.lower()
     clk = cell.clock.lower()
-    body = _stop(high_time)
+    body = []
     for number, output in enumerate(cell.outputs):
-        if number:
-            body += ["reset"]
         body += [f"alter @v{pin.lower()}[dc] = {levels.level(bit):.6g}" for pin, bit in output.discharge.items()]
         body += [
             f"tran {STEP:.6g} $&stop 0 {STEP:.6g}",
@@ -209,7 +206,9 @@ def completion_deck(cell, vdd, loaded=False):
             f"meas tran s_fall trig v({out}) val={SLEW_HIGH * vdd:.6g} fall=1 targ v({out}) val={SLEW_LOW * vdd:.6g} fall=1",
             f"echo point $&i $&j state {number} d_rise $&d_rise s_rise $&s_rise d_fall $&d_fall s_fall $&s_fall",
         ]
-    return "\n".join(lines + _grid_control(loads_ff, body, PULSE_SLEWS_NS if loaded else SLEWS_NS)) + "\n"
+    high_time = PULSE_HIGH_TIME if loaded else HIGH_TIME
+    slews = PULSE_SLEWS_NS if loaded else SLEWS_NS
+    return "\n".join(lines + _grid_control(cell, vdd, cell.completion, loads_ff, body, high_time, slews)) + "\n"
 
 
 # ==============================================================================
@@ -239,31 +238,24 @@ def constraint_deck(cell, pin, kind, vdd):
     data_ramp = (levels.high - levels.low) / (SLEW_SPAN * vdd) * DATA_SLEW_NS * 1e-9
     above = (levels.high - levels.delay) / (levels.high - levels.low) * data_ramp
     below = data_ramp - above
-    # the run ends as CLK falls, where the swing is judged
     first = START + (high + above if kind == "setup" else 0)
 
-    lines = [
-        f"* {cell.name}: {kind} of {pin} against {cell.clock}, judged on {output.name}",
-        f".param slew={CONSTRAINT_SLEWS_NS[0]}n x={reference:.6g}",
-        f".param ramp={{slew / {SLEW_SPAN:g}}} start={first:.6g}",
-        f".param fall={{start + ramp + {EVALUATION:.6g}}}",
-        f".param rise_edge={{start + {DELAY_LEVEL:g} * ramp}}",
-        f".param fall_edge={{fall + {1 - DELAY_LEVEL:g} * ramp}}",
-        ".option klu method=gear",
-        "Vdd VDD 0 {vdd}",
-        _clock(cell),
-    ]
+    if kind == "setup":
+        # falls, crossing the delay level x before CLK rises across it
+        start_level, end_level = levels.high, levels.low
+        edges = [f"let t_start = rise_edge - x - {above:.6g}", f"let t_end = rise_edge - x + {below:.6g}"]
+    else:
+        # low from the start, back up across the delay level x after CLK falls across it
+        start_level, end_level = levels.low, levels.high
+        edges = [f"let t_start = judged + x - {below:.6g}", f"let t_end = judged + x + {above:.6g}"]
+    data = [*edges, f"alter @v{pin.lower()}[pwl] = [ 0 {start_level:.6g} $&t_start {start_level:.6g} "
+                    f"$&t_end {end_level:.6g} ]"]
+
+    lines = _head(f"{cell.name}: {kind} of {pin} against {cell.clock}, judged on {output.name}", cell)
     for name, bit in output.discharge.items():
         if name != pin:
             lines.append(f"V{name.lower()} {name} 0 {levels.level(bit):.6g}")
-    if kind == "setup":
-        # falls, crossing the delay level x before CLK rises across it
-        lines.append(f"V{pin.lower()} {pin} 0 pwl(0 {levels.high:.6g} {{rise_edge - x - {above:.6g}}} "
-                     f"{levels.high:.6g} {{rise_edge - x + {below:.6g}}} {levels.low:.6g})")
-    else:
-        # low from the start, back up across the delay level x after CLK falls across it
-        lines.append(f"V{pin.lower()} {pin} 0 pwl(0 {levels.low:.6g} {{fall_edge + x - {below:.6g}}} "
-                     f"{levels.low:.6g} {{fall_edge + x + {above:.6g}}} {levels.high:.6g})")
+    lines.append(f"V{pin.lower()} {pin} 0 pwl(0 {start_level:.6g})")
     lines += [_instance(cell)]
     lines += [f"C{name.lower()} {name} 0 {value:g}f" for name, value in cell.max_capacitance_ff.items()]
 
@@ -272,31 +264,31 @@ def constraint_deck(cell, pin, kind, vdd):
     lines += [
         ".control",
         f"compose slews values {_values(CONSTRAINT_SLEWS_NS, 1e-9)}",
-        "* made here, in the const plot, so that every later tran plot sees the same vectors",
-        *[f"let {name} = 0" for name in ("i", "s", "stop", "rise_edge", "judged", "late", "swing_ref", "low",
-                                         "high", "k", "x", "pass", "passed")],
+        *[f"let {name} = 0" for name in CONST + ("rise_edge", "judged", "late", "swing_ref", "low", "high",
+                                                 "k", "x", "t_start", "t_end", "pass", "passed")],
         "while i < length(slews)",
         "  let s = slews[i]",
-        "  alterparam slew = $&s",
-        f"  alterparam x = {reference:.6g}",
-        "  reset",
-        f"  let stop = {first:.6g} + s / {SLEW_SPAN:g} * {2 - DELAY_LEVEL:g} + {EVALUATION + 2 * STEP:.6g}",
+        *["  " + line for line in _clock_ramps(cell, vdd, first, EVALUATION, 0)],
+        f"  let rise_edge = {first:.6g} + {DELAY_LEVEL:g} * ramp",
+        f"  let judged = fall + {1 - DELAY_LEVEL:g} * ramp",
+        # the run ends as CLK falls, where the swing is judged
+        f"  let stop = judged + {2 * STEP:.6g}",
+        f"  let x = {reference:.6g}",
+        *["  " + line for line in data],
         f"  tran {STEP:.6g} $&stop 0 {STEP:.6g}",
-        f"  let rise_edge = {first:.6g} + {DELAY_LEVEL:g} * s / {SLEW_SPAN:g}",
-        f"  let judged = {first:.6g} + s / {SLEW_SPAN:g} + {EVALUATION:.6g} + {1 - DELAY_LEVEL:g} * s / {SLEW_SPAN:g}",
         f"  meas tran t_ref when v({out})={levels.delay:.6g} fall=1",
         f"  meas tran y_ref find v({out}) at=$&judged",
         f"  meas tran h_ref find v({oth}) at=$&judged",
         f"  let late = rise_edge + (t_ref - rise_edge) * {PUSHOUT:g}",
         "  let swing_ref = h_ref - y_ref",
+        "  destroy all",
         f"  let low = {low:.6g}",
         f"  let high = {high:.6g}",
         f"  let passed = {1 if kind == 'setup' else 0}",
         "  let k = 0",
         f"  while k < {BISECTION_STEPS}",
         "    let x = (low + high) / 2",
-        "    alterparam x = $&x",
-        "    reset",
+        *["    " + line for line in data],
         f"    tran {STEP:.6g} $&stop 0 {STEP:.6g}",
         f"    meas tran y_late find v({out}) at=$&late",
         f"    meas tran y_end find v({out}) at=$&judged",
@@ -309,6 +301,7 @@ def constraint_deck(cell, pin, kind, vdd):
         "      let low = x",
         "    end",
         "    echo step $&i $&k x $&x pass $&pass",
+        "    destroy all",
         "    let k = k + 1",
         "  end",
         "  echo point $&i 0 value $&high passed $&passed late $&late swing $&swing_ref",

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/extracted/test_charlib.py : charlib records against second simulations
+# tests/extracted/test_second_simulation.py : charlib records against second simulations
 # ==============================================================================
 
 import json

@@ -216,7 +216,7 @@ CLK to `CLKO` arc carries the tree on, so the script cuts each stage's arc in tu
 
 `tests/test_charlib.py` tests the readers, the table builders, the Liberty reader and writers on hand-written
 inputs in `tests/cases/charlib/`, and `tests/test_models.py` holds the committed Liberty to the cell's source.
-`tests/extracted/test_charlib.py` compares the typical record's setup, hold, energy and leakage each at one point
+`tests/extracted/test_second_simulation.py` compares the typical record's setup, hold, energy and leakage each at one point
 with a second simulation of its own (decks in `tests/cases/charlib_second/`), and reruns one point of the delay deck
 at a 1 ps step. signoff's arcs check simulates the delays, slews, capacitances, energies and leakage again, but not
 setup, hold or pulse width.
