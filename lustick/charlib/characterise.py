@@ -158,10 +158,9 @@ def reduce(cell, corner, runs):
     log = runs[f"{tag}/pulse"].folder / "run.log"
     pulse_slews = list(benches.PULSE_SLEWS_NS)
     points = read_points(log, len(pulse_slews), 1, COMPLETION_NAMES, states=len(cell.outputs))
-    delays = [max(points[(i, 0, k)]["d_rise"] for k in range(len(cell.outputs))) * NS
-              for i in range(len(pulse_slews))]
-    transitions = [max(points[(i, 0, k)]["s_rise"] for k in range(len(cell.outputs))) * NS
-                   for i in range(len(pulse_slews))]
+    delays, transitions = ([row[0] for row in worst_of_states(points, name, len(pulse_slews), 1,
+                                                              len(cell.outputs), NS)]
+                           for name in ("d_rise", "s_rise"))
     record["min_pulse_width_high_ns"] = pulse_width(pulse_slews, delays, transitions)
 
     for pin in cell.data_pins:

@@ -8,6 +8,7 @@ from pathlib import Path
 from ..files import write_text
 from . import benches, cells
 from .cells import CellError, lef_area
+from .ngspice import read_corners
 
 LIBRARY = "lustick"
 
@@ -146,6 +147,18 @@ def supplies(out):
     out.line("related_ground_pin : VSS;")
 
 
+def timing(out, clock, kind, tables, sense=None):
+    """One timing group from CLOCK, with (name, template, rows) for each table."""
+    out.open("timing ()")
+    out.line(f'related_pin : "{clock}";')
+    out.line(f"timing_type : {kind};")
+    if sense:
+        out.line(f"timing_sense : {sense};")
+    for name, template, rows in tables:
+        out.table(name, template, rows)
+    out.close()
+
+
 def dynamic_cell(out, cell, record):
     arcs = record["arcs"]
     out.open(f"cell ({cell.name})")
@@ -165,16 +178,8 @@ def dynamic_cell(out, cell, record):
         out.line(f"capacitance : {number(record['pins_pf'][pin])};")
         supplies(out)
         constraints = record["constraints"][pin]
-        out.open("timing ()")
-        out.line(f'related_pin : "{cell.clock}";')
-        out.line("timing_type : setup_rising;")
-        out.table("fall_constraint", "constraint", [constraints["setup"]])
-        out.close()
-        out.open("timing ()")
-        out.line(f'related_pin : "{cell.clock}";')
-        out.line("timing_type : hold_falling;")
-        out.table("rise_constraint", "constraint", [constraints["hold"]])
-        out.close()
+        timing(out, cell.clock, "setup_rising", [("fall_constraint", "constraint", [constraints["setup"]])])
+        timing(out, cell.clock, "hold_falling", [("rise_constraint", "constraint", [constraints["hold"]])])
         out.close()
 
     out.open(f"pin ({cell.clock})")
@@ -192,13 +197,9 @@ def dynamic_cell(out, cell, record):
     out.line(f'function : "{cell.clock}";')
     out.line(f"max_capacitance : {number(record['loads_pf'][cell.completion][-1])};")
     supplies(out)
-    out.open("timing ()")
-    out.line(f'related_pin : "{cell.clock}";')
-    out.line("timing_type : combinational;")
-    out.line("timing_sense : positive_unate;")
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out.table(name, template, tables[name])
-    out.close()
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    timing(out, cell.clock, "combinational", [(name, template, tables[name]) for name in names],
+           "positive_unate")
     out.close()
 
     for output in cell.outputs:
@@ -209,20 +210,10 @@ def dynamic_cell(out, cell, record):
         out.line(f'function : "{output.function}";')
         out.line(f"max_capacitance : {number(record['loads_pf'][output.name][-1])};")
         supplies(out)
-        out.open("timing ()")
-        out.line(f'related_pin : "{cell.clock}";')
-        out.line("timing_type : rising_edge;")
-        out.line("timing_sense : non_unate;")
-        out.table("cell_fall", template, tables["cell_fall"])
-        out.table("fall_transition", template, tables["fall_transition"])
-        out.close()
-        out.open("timing ()")
-        out.line(f'related_pin : "{cell.clock}";')
-        out.line("timing_type : falling_edge;")
-        out.line("timing_sense : non_unate;")
-        out.table("cell_rise", template, tables["cell_rise"])
-        out.table("rise_transition", template, tables["rise_transition"])
-        out.close()
+        timing(out, cell.clock, "rising_edge",
+               [(name, template, tables[name]) for name in ("cell_fall", "fall_transition")], "non_unate")
+        timing(out, cell.clock, "falling_edge",
+               [(name, template, tables[name]) for name in ("cell_rise", "rise_transition")], "non_unate")
         out.open("internal_power ()")
         out.line(f'related_pin : "{cell.clock}";')
         out.table("fall_power", f"energy_{cell.name}_{output.name}", tables["fall_power"])
@@ -281,8 +272,6 @@ def library_text(corner_name, records, sources, physical):
 
 def write_all(paths, folder, limits, root="."):
     """One Liberty file a corner under FOLDER, in the corner order of LIMITS."""
-    from .ngspice import read_corners
-
     by_corner = {}
     for path in paths:
         record = read_record(path)

@@ -40,6 +40,7 @@ def picoseconds(value_ns):
 
 def module(cell, library_path):
     pins = cell.children("pin")
+    ports = [pin.names[0] for pin in pins if pin.attributes.get("direction") in ("input", "output")]
     inputs = [pin.names[0] for pin in pins if pin.attributes.get("direction") == "input"]
     outputs = [pin.names[0] for pin in pins if pin.attributes.get("direction") == "output"]
     if not outputs:
@@ -51,7 +52,7 @@ def module(cell, library_path):
         f"// from {library_path}; each specify delay is its table's middle entry.",
         "`timescale 1ns/1ps",
         "`celldefine",
-        f"module {name} ({', '.join(sorted(inputs + outputs, key=lambda p: [x.names[0] for x in pins].index(p)))});",
+        f"module {name} ({', '.join(ports)});",
         f"  input {', '.join(inputs)};",
         f"  output {', '.join(outputs)};",
         "",
