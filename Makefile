@@ -33,7 +33,7 @@ KIT_CELLS := sg13g2_inv_1
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 LOADS    := $(foreach cell,$(CELLS),$(if $(shell grep -l '^MAX_CAPACITANCE_FF' cells/$(cell)/$(cell).py),build/loads/$(cell).sp))
 
-.PHONY: all netlist gds lef loads views models sta rules check-rules test unit signoff extract extracted-test clean
+.PHONY: all netlist gds lef loads views models sta platform block erc agreement rules check-rules test unit signoff extract extracted-test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -80,6 +80,7 @@ views: $(LEFS)
 # characterisation, Liberty and Verilog, from the extracted cells
 # ------------------------------------------------------------------------------
 CHARACTERISED := lustick_dycml_buf_1
+PHYSICAL      := lustick_tap lustick_fill_1 lustick_fill_2 lustick_fill_4
 CORNERS       := $(shell $(PYTHON) -m lustick.charlib corners 2>/dev/null)
 TYPICAL       := $(firstword $(CORNERS))
 RECORDS       := $(foreach cell,$(CHARACTERISED),$(CORNERS:%=build/charlib/$(cell)/%.json))
@@ -90,7 +91,7 @@ CHARLIB       := $(wildcard lustick/charlib/*.py)
 $(RECORDS) &: $(EXTRACTED) $(LOADS) benches/buf_pins.sp $(CHARLIB) signoff/lustick.limits.toml
 	$(PYTHON) -m lustick.charlib characterise $(CHARACTERISED) -o build/charlib
 
-$(LIBS) &: $(RECORDS) build/lef/lustick_tap.lef
+$(LIBS) &: $(RECORDS) $(PHYSICAL:%=build/lef/%.lef)
 	$(PYTHON) -m lustick.charlib liberty $(RECORDS) -o build/lib
 
 $(MODELS) &: build/lib/lustick_$(TYPICAL).lib
@@ -102,11 +103,69 @@ models: $(LIBS) $(MODELS)
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
 
-# two buffers in a chain, timed by OpenSTA at every corner; the pulse-width lines are printed
-sta: $(LIBS)
-	@mkdir -p build/sta
-	LIB_DIR=build/lib sta -no_init -exit sta/chain2/report.tcl > build/sta/chain2.txt
-	@awk '/^===/ { print } /^Pin:/ { on = 1 } on && /^Pin:|pulse width|slack/ { print } /slack/ { on = 0 }' build/sta/chain2.txt
+# ------------------------------------------------------------------------------
+# platform and routed block
+# ------------------------------------------------------------------------------
+KIT_TECH_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+FLOW_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+PLATFORM      := build/platform/platform.ok
+BLOCK_DIR     := build/block/chain
+BLOCK_VIEWS   := $(addprefix $(BLOCK_DIR)/chain,.odb .def .v .spef .gds)
+
+# DRT leaves Metal2 and Metal3 islands under AREA 0.144 between two stacked
+# short vias, so the platform's copy of the tech LEF keeps only the long (_s)
+# single-cut vias as DEFAULT; the rules themselves are the kit's.
+$(PLATFORM): $(KIT_TECH_LEF) $(LEFS) $(LIBS) $(wildcard blocks/platform/*.tcl)
+	@test -d "$(FLOW_PLATFORM)" || { echo "make: no $(FLOW_PLATFORM); set FLOW_HOME to OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf build/platform
+	@mkdir -p build/platform/lef build/platform/lib
+	sed -E 's/^(Via +Via[1-4]_(XX|XY|YX|YY)) DEFAULT/\1/' $(KIT_TECH_LEF) > build/platform/lef/sg13g2_tech.lef
+	cp $(LEFS) build/platform/lef/
+	cp $(LIBS) build/platform/lib/
+	cp blocks/platform/*.tcl build/platform/
+	cp $(FLOW_PLATFORM)/rcx_patterns.rules $(FLOW_PLATFORM)/sg13g2.map build/platform/
+	@touch $@
+
+platform: $(PLATFORM)
+
+$(BLOCK_VIEWS) &: blocks/chain/chain.v blocks/chain/chain.sdc blocks/chain/config.tcl blocks/flow.tcl blocks/merge.py $(PLATFORM) $(GDS)
+	rm -rf $(BLOCK_DIR)
+	@mkdir -p $(BLOCK_DIR)
+	BLOCK=chain BLOCK_DIR=blocks/chain PLATFORM_DIR=build/platform OUT_DIR=$(BLOCK_DIR) CORNER=$(TYPICAL) \
+	    openroad -no_init -exit blocks/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 || { tail -20 $(BLOCK_DIR)/flow.log; exit 1; }
+	@grep '^flow:' $(BLOCK_DIR)/flow.log
+	$(PYTHON) blocks/merge.py $(BLOCK_DIR)/chain.def --top chain --map build/platform/sg13g2.map \
+	    --lef build/platform/lef/sg13g2_tech.lef $(LEFS:build/lef/%=build/platform/lef/%) \
+	    --gds $(GDS) -o $(BLOCK_DIR)/chain.gds
+
+block: $(BLOCK_VIEWS)
+
+# ------------------------------------------------------------------------------
+# the block's level check, OpenSTA period and the bench's agreement with it
+# ------------------------------------------------------------------------------
+BLOCK_NETLIST := $(BLOCK_DIR)/chain.spice
+PERIODS       := $(BLOCK_DIR)/period.json
+
+$(BLOCK_NETLIST): $(BLOCK_DIR)/chain.spef $(BLOCK_DIR)/chain.v build/netlist/lustick_dycml_buf_1.spice lustick/spef.py
+	$(PYTHON) -m lustick.spef $(BLOCK_DIR)/chain.spef $(BLOCK_DIR)/chain.v --top chain \
+	    --cells build/netlist/lustick_dycml_buf_1.spice --ports "CLK A A_N Y Y_N CLKO VDD VSS" -o $@
+
+$(PERIODS): $(BLOCK_DIR)/chain.v $(BLOCK_DIR)/chain.spef blocks/chain/chain.sdc $(LIBS) lustick/period.py
+	$(PYTHON) -m lustick.period $(BLOCK_DIR)/chain.v --spef $(BLOCK_DIR)/chain.spef --sdc blocks/chain/chain.sdc \
+	    --top chain --work $(BLOCK_DIR)/sta $(foreach corner,$(CORNERS),--lib $(corner)=build/lib/lustick_$(corner).lib) \
+	    -o $@ > $(BLOCK_DIR)/period.txt
+
+erc: $(BLOCK_VIEWS)
+	$(PYTHON) -m lustick.erc blocks/chain/chain.v
+	$(PYTHON) -m lustick.erc $(BLOCK_DIR)/chain.v
+
+# each corner's least period of OpenSTA's pulse-width checks
+sta: $(PERIODS)
+	@cat $(BLOCK_DIR)/period.txt
+
+# the bench right at each STA period and its own least period within 10% of it
+agreement: $(PERIODS) $(BLOCK_NETLIST) $(EXTRACTED) benches/chain.sp lustick/chain.py lustick/measure.py
+	$(PYTHON) -m lustick.chain agree --work $(BLOCK_DIR)/bench -o $(BLOCK_DIR)/agreement.txt
 
 # ------------------------------------------------------------------------------
 # rule table, from the kit's DRC deck
@@ -141,12 +200,12 @@ FORCE:
 # ------------------------------------------------------------------------------
 # The tests of tests/extracted run the project's own ngspice decks on the
 # extracted cells and read the sign-off's figures, so they follow it.
-test: unit signoff extracted-test sta
+test: unit erc signoff extracted-test sta agreement
 
 unit: gds lef loads
 	$(PYTHON) -m pytest -q tests --ignore=tests/extracted
 
-signoff: gds lef loads $(LIBS) $(MODELS)
+signoff: gds lef loads $(LIBS) $(MODELS) $(BLOCK_VIEWS) $(BLOCK_NETLIST) $(PERIODS)
 	signoff run signoff/lustick.toml
 
 extracted-test: extract

@@ -6,11 +6,12 @@ The lustick plan was read for faults before the cells were drawn, first in the d
 in issue 3, "Cases from a second review of the plan". This record is the project's own list of those faults. For
 each it gives the fix now in the lustick architecture and the test or signoff run that covers it. Where the fix
 needs a part that is not built yet, the row gives the key of its entry on signoff's pending list. The state is that
-of issue 12, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
-abutment, original, pex, logic, liberty, arcs, rebuilt and faults checks of the signoff run of issue 12, and the
-buffer's benches run after extraction at the four corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair,
-section 4 those on the buffer's circuit and benches, and section 5 the findings of the second review of the landed
-cells that issue 18 repairs.
+of issue 19, in which ``lustick_tap`` and ``lustick_dycml_buf_1`` with its completion stage pass the drc, lvs, lef,
+abutment, original, pex, logic, liberty, arcs, rebuilt and faults checks, the fill cells all but drc, and the routed
+block the routed check, in the signoff run of issue 19. The buffer's benches run after extraction at the four
+corners. Section 3 holds the findings on the landed cells that issues 9 and 10 repair, section 4 those on the
+buffer's circuit and benches, section 5 the findings of the second review of the landed cells that issue 18
+repairs, and section 6 those on the routed block of issue 19.
 
 1. Findings of the design review
 ================================
@@ -138,7 +139,7 @@ that now cover them.
      - The buffer drew four horizontal Metal2 tracks (``dc``, ``tail``, ``Y``, ``Y_N``) over most of its width and over its own ``A`` and ``Y`` pins, while the kit's tech LEF makes Metal2 vertical, so a router could find no access.
      - high
      - Every signal pin must offer two Via1 points on the Metal2 tracks at x = 0.24 + k x 0.48 um, clear of the cell's own Metal2, or the cell is refused. Pin Metal1 is 0.21 um wide, and in-cell Metal2 is a vertical jumper on a track. Gate pads of one net in neighbouring columns share one jumper. The buffer was rearranged so that ``tail``, ``Y`` and ``Y_N`` run on Metal1. A horizontal Metal2 run needs a stated reason. The buffer keeps one, ``dc`` on track 7, because ``dc`` leaves the middle of the tail switch where the latch's three channel tracks are taken. The buffer grew from 15.36 um to 19.20 um wide.
-     - ``build/access/lustick_dycml_buf_1.txt`` lists 3 to 7 points for each of ``A``, ``A_N``, ``CLK``, ``CLKO``, ``Y`` and ``Y_N``. ``tests/test_access.py`` holds the refused and the passing case cell, and the signoff run of issue 10 passes drc, lvs, lef, abutment and original for both cells. Whether a router reaches every pin is open until the routed block (``lustick:routed``).
+     - ``build/access/lustick_dycml_buf_1.txt`` lists 3 to 7 points for each of ``A``, ``A_N``, ``CLK``, ``CLKO``, ``Y`` and ``Y_N``. ``tests/test_access.py`` holds the refused and the passing case cell, and the signoff run of issue 10 passes drc, lvs, lef, abutment and original for both cells. In the make test run of issue 19 OpenROAD's detailed router reached every pin of the four buffers of ``blocks/chain`` with no violation, and signoff's routed check passes DRC and LVS of the block.
    * - H4
      - A finger narrower than Cnt.a + 2 x Cnt.c, a gate of 0.1 um or of 0.133 um, ``m=2``, a second ``track`` line for one net and a zero or negative rule value each compiled and exited 0.
      - medium
@@ -185,7 +186,7 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
      - Setup slack cannot bound a self-timed chain's period, because each stage's capture clock is its driver's ``CLKO``.
      - high
      - CLK to ``CLKO`` is a combinational positive-unate arc, and the CLK pin's ``min_pulse_width_high`` is t_c of a stage whose outputs carry their ``max_capacitance`` and whose CLK comes from a ``CLKO`` like its own (383, 662, 680 and 1274 ps at the four corners in the characterisation of issue 12).
-     - ``sta/chain2/`` (``make sta``) times two buffers at every corner. OpenSTA carries the clock through ``u1/CLKO`` to ``u2/CLK`` and reports the pulse-width check at both CLK pins. At a 2 ns period both pass at three corners and fail at slow_0p90V_125C (slack -0.274 and -0.744 ns). OpenSTA checks pulse width only where a clock tree ends, so the script cuts each stage's CLK to ``CLKO`` arc in turn to end the tree there. ``tests/test_models.py`` holds the width above the table's unloaded CLK to ``CLKO`` delay. The block's period and its bench come in issue 19 (``lustick:routed``).
+     - ``lustick/period.py`` (``make sta``) times the routed ``blocks/chain`` with its SPEF at every corner. OpenSTA carries the clock through each ``CLKO`` and reports the pulse-width check at every CLK pin, cutting each stage's CLK to ``CLKO`` arc in turn because it checks pulse width only where a clock tree ends. The least periods are 1.449, 2.632, 2.737 and 5.290 ns, each set by the last stage. ``benches/chain.sp`` is right at each of them (``chain_sta`` passes at every corner), and ``make agreement`` compares them with the bench's own least periods (see H26). ``tests/test_models.py`` holds the width above the table's unloaded CLK to ``CLKO`` delay.
    * - H8
      - Inputs return high while the next stage still evaluates.
      - high
@@ -239,3 +240,40 @@ below. H11 to H13 wait for the core study and the redrawn buffer (issues 20 and 
      - high
      - No test runs ``signoff``. The reductions are tested on short records committed in ``tests/cases/measure/`` with their ``.meas`` readings. After ``signoff run``, ``make test`` runs ``tests/extracted``, whose decks run through ``lustick/charlib/ngspice.py`` on ``build/extracted``, and whose comparison with signoff reads ``report.json``. Each second opinion is held to half a picosecond a delay, 5 mV a level and 10% of ``clko_rail_frac``. The hand estimate of the swing takes C1's charge at its bias (102 fF at 0.2 V against 147 fF of oxide) and the output's own capacitance (5.6 fF).
      - ``tests/test_second_opinion.py::test_each_broken_figure_disagrees`` and ``tests/extracted/test_buffer.py::test_broken_figures_disagree_with_meas`` double, halve, and swap the edge or sense of every figure, 28 changes, and each fails its comparison. The hand estimate reads 0.877 against 0.821 simulated at typ_1p20V_25C, and fails with C1 at 0.25, 2 and 4 times its value (``test_swing_estimate_tells_a_wrong_c1``). C1 at half reads 0.781, inside the 10%, and is kept as a listed miss (xfail).
+
+
+6. Findings on the routed block
+===============================
+
+Findings H20, H22, H25 and H26 concern the routed block that issue 19 builds. Figures are from the make test run of
+issue 19 on ``blocks/chain``, four buffers on six rows of 168 sites. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H20
+     - A pulse-width gate at the 500 MHz period fails ``make test`` at the slow corners, while a period recomputed from a planted Liberty file only grows and never fails.
+     - medium
+     - The gate holds the bench at the period found from the Liberty files as built, the planted copy is checked at its own period, and the 500 MHz row stays listed where it misses.
+     - ``chain_500`` is 1 at typ_1p20V_25C and 0 at the other corners, listed as ``lustick:spec:chain_500``. ``tests/extracted/test_block.py`` plants a ``CLKO`` 50% later in a copy of the typical file: the STA period moves from 1.449 to 2.163 ns, the bench stays right down to 1.352 ns, and ``lustick.chain agree`` fails with 37.5%.
+   * - H22
+     - ``tapcell -distance 20`` cuts the outer rows into pieces too short for the 32.16 um buffer, and a one-site gap leaves NW.b.
+     - high
+     - Taps at 19 um, fill cells of one, two and four sites in every gap, and the 37-site bound replaced by H25.
+     - ``lustick_fill_1``, ``_2`` and ``_4`` pass lvs, lef, abutment and original. In the routed block 16 taps and 188 fill cells leave no LU, NW or pSD marker, and ``tests/test_compile.py`` holds rows of buffer, fill and tap in every flip to NW.a, NW.b, pSD.a and pSD.b. signoff's drc of each fill cell lays it between two buffers with taps only at the row's ends, and reports LU.a and LU.b on the buffers' far ends (``lustick:drc:lustick_fill_*/LU.*``). Staggered taps in neighbouring rows met pSD corner to corner on the shared rail, so the tap has a pSD strip along its VDD edge (``test_staggered_taps_in_filled_rows``). Two taps alone exactly corner to corner still leave a 0.14 um neck, which no filled row shows (a listed miss, xfail).
+   * - H25
+     - ``tapcell`` puts taps at the given distance only in the first and last rows, so a wide cell cannot sit there.
+     - high
+     - Taps at 19 um. A cell wider than 37 sites is kept out of the first and last rows.
+     - ``blocks/flow.tcl`` stops when a cell wider than 37 sites lands in the first or last row. The four buffers of the routed block sit in the inner rows, between taps 38 um apart, and the kit's deck finds no LU.a or LU.b in the block.
+   * - H26
+     - A pulse-width gate at the period it found cannot fail.
+     - medium
+     - The gate is the bench right at the STA period and the agreement of the two periods within 10%.
+     - ``make agreement``: the bench is right at every STA period. Its least periods are 1.358, 2.303, 2.288 and 4.133 ns, 6.3, 12.5, 16.4 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while a stage of the chain drives one stage and its wire. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.

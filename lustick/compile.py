@@ -494,7 +494,7 @@ def compile_tap(stick, netlist, rules) -> Cell:
     if netlist.devices:
         raise StickError(f"{stick.where(stick.cell_line)}: a tap holds no devices")
     width = 2 * SITE_WIDTH
-    cell = Cell(name=netlist.cell, width=width, height=HEIGHT, physical_only=True)
+    cell = Cell(name=netlist.cell, width=width, height=HEIGHT, physical_only=True, lef_class="CORE WELLTAP")
 
     # pSD of the common band, wide enough for pSD.a alone, and the n+ tie clear of it
     grid = r("grid")
@@ -504,8 +504,15 @@ def compile_tap(stick, netlist, rules) -> Cell:
     x0 = snap(strip + r("pSD.d1"), grid)
     x1 = width - x0
 
+    # A strip along the VDD edge joins the side strips, so that a flipped tap
+    # one site to the side in the next row meets it edge to edge, not corner
+    # to corner; the n+ tie ends pSD.d1 below it.
+    top = HEIGHT - snap(r("pSD.a"), grid, up=True)
+    cell.rects.append(Rect("pSD", -t.psd_ext, top, width + t.psd_ext, HEIGHT))
+    tie_top = min(t.p_top, snap(top - r("pSD.d1"), grid, up=False))
+
     def tie(row, net):
-        y0, y1 = (t.n_bottom, t.n_top) if row == "n" else (t.p_bottom, t.p_top)
+        y0, y1 = (t.n_bottom, t.n_top) if row == "n" else (t.p_bottom, tie_top)
         cell.rects.append(Rect("Activ", x0, y0, x1, y1, net))
         size, space = r("Cnt.a"), r("Cnt.b")
         bottom, count, stack = contact_stack(y0, y1, r)
@@ -528,6 +535,24 @@ def compile_tap(stick, netlist, rules) -> Cell:
     return cell
 
 
+# ------------------------------------------------------------------------------
+# fill
+# ------------------------------------------------------------------------------
+
+def compile_fill(stick, netlist, rules) -> Cell:
+    """Rails, NWell and pSD across a gap of whole sites, and nothing else."""
+    t = template(rules)
+    if netlist.devices:
+        raise StickError(f"{stick.where(stick.sites_line)}: a fill cell holds no devices, "
+                         f"but {netlist.cell} has {', '.join(netlist.devices)}")
+    width = stick.sites * SITE_WIDTH
+    cell = Cell(name=netlist.cell, width=width, height=HEIGHT, physical_only=True, lef_class="CORE SPACER")
+    cell.rects += frame(t, width)
+    for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        cell.pins.append(Pin(net, "Metal1", rail(cell, net), "INOUT", use))
+    return cell
+
+
 def _is_tap(stick):
     return all(slot.device in (None, "tie") for row in ("p", "n") for slot in stick.slots[row])
 
@@ -535,6 +560,8 @@ def _is_tap(stick):
 def compile_cell(stick: Stick, netlist, rules) -> Cell:
     if stick.cell != netlist.cell:
         raise StickError(f"{stick.where(stick.cell_line)}: stick diagram of {stick.cell}, netlist of {netlist.cell}")
+    if stick.sites is not None:
+        return compile_fill(stick, netlist, rules)
     if _is_tap(stick):
         return compile_tap(stick, netlist, rules)
     return compile_logic(stick, netlist, rules)

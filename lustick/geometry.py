@@ -71,6 +71,7 @@ class Cell:
     runs: list = field(default_factory=list)       # horizontal Metal2 tracks, with reasons
     site: str = "lustick_site"
     physical_only: bool = False
+    lef_class: str = "CORE"
 
 
 def snap(value, grid, up=True):

@@ -13,6 +13,7 @@ HEADER = ('VERSION 5.8 ;\n'
           'DIVIDERCHAR "/" ;\n')
 FOOTER = "END LIBRARY\n"
 
+CLASSES    = ("CORE", "CORE WELLTAP", "CORE SPACER")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES       = ("SIGNAL", "CLOCK", "POWER", "GROUND")
 RAILS      = ("VDD", "VSS")
@@ -155,6 +156,8 @@ def macro_lef(cell):
     if cell.width <= 0 or cell.height <= 0:
         raise ValueError(f"cell {name}: outline {cell.width} x {cell.height} is empty")
     site = _name(cell.site, f"cell {name} site")
+    if cell.lef_class not in CLASSES:
+        raise ValueError(f"cell {name}: class {cell.lef_class!r} is not one of {', '.join(CLASSES)}")
     nets = _pin_nets(cell)
 
     drawn = {layer: [_box(r) for r in cell.rects if r.layer == layer]
@@ -163,7 +166,7 @@ def macro_lef(cell):
     antenna = _antenna_lines(cell, nets)
 
     lines = [f"MACRO {name}",
-             "  CLASS CORE WELLTAP ;" if cell.physical_only else "  CLASS CORE ;",
+             f"  CLASS {cell.lef_class} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {microns(cell.width)} BY {microns(cell.height)} ;",

@@ -20,12 +20,17 @@ LIFT_WINDOW    = 50e-12   # s after CLK rise that sets the high output's lifted 
 CASCADE_LOW    = 0.40     # of vdd, most the low output may hold
 CASCADE_MARGIN = 0.10     # V, most the high output may sit below vdd
 CLKO_REACH     = 0.90     # of vdd, least CLKO must reach in evaluation
+CHAIN_SWING    = 0.60     # of vdd, least high - low of a stage that counts as right
 
 BUF_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(a)", "v(a_n)", "v(y)", "v(y_n)",
                "v(clko)", "v(kout)")
 COMPLETION_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(clko)")
 CASCADE_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(a)", "v(a_n)", "v(clk2)", "v(clk3)",
                    "v(y3)", "v(y3_n)", "v(clko3)")
+CHAIN_STAGES = ("u1", "u2", "u3", "u4")
+CHAIN_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(a)", "v(a_n)",
+                 *(f"v(xchain.{stage}__{pin})" for stage in CHAIN_STAGES for pin in ("clk", "y", "y_n")),
+                 f"v(xchain.{CHAIN_STAGES[-1]}__clko)")
 
 
 class MeasureError(Exception):
@@ -386,11 +391,59 @@ def cascade_figures(table):
     return figures
 
 
+def chain_figures(table):
+    """A chain is right in a cycle when every stage's low output is a DyCML low,
+    its swing that of the swing row, and the last stage's CLKO rises.
+
+    The high output's drop below vdd is reported apart, as the high level
+    alone is the buf_high row's.
+    """
+    times, vdd, cycles, half = clocked(table, CHAIN_COLUMNS)
+    last = CHAIN_STAGES[-1]
+
+    right, drop = 0, -math.inf
+    for cycle in cycles:
+        value = logic_a(table, cycle, vdd)
+        start, good = cycle.rise, True
+        for stage in CHAIN_STAGES:
+            clock = table[f"v(xchain.{stage}__clk)"]
+            y, y_n = f"v(xchain.{stage}__y)", f"v(xchain.{stage}__y_n)"
+            low, high = (y, y_n) if value == 0 else (y_n, y)
+
+            # Each stage evaluates after the one before it, and may still be
+            # evaluating when the next CLK rise comes, for up to half a period.
+            rise = crossing(times, clock, half, True, start, cycle.end)
+            fall = None if rise is None else crossing(times, clock, half, False, rise,
+                                                      cycle.end + (cycle.fall - cycle.rise))
+            if fall is None:
+                good = False
+                break
+            low_value = value_at(times, table[low], fall)
+            high_value = value_at(times, table[high], fall)
+            drop = max(drop, vdd - high_value)
+            if low_value > CASCADE_LOW * vdd or high_value - low_value < CHAIN_SWING * vdd:
+                good = False
+                break
+            start = rise
+
+        if good and max(window(times, table[f"v(xchain.{last}__clko)"], rise, fall)) < CLKO_REACH * vdd:
+            good = False
+        right += good
+
+    figures = Figures()
+    figures["ok"] = int(right == len(cycles))
+    figures["right"] = right
+    figures["cycles"] = len(cycles)
+    figures.put("high_drop_v", lambda: drop, [] if drop > -math.inf else ["no stage evaluated"])
+    return figures
+
+
 # bench name, wrdata file, its columns and its reduction
 BENCHES = {
     "buf":            ("buf.txt",         BUF_COLUMNS,        buf_figures),
     "buf_completion": ("buf.txt",         COMPLETION_COLUMNS, completion_figures),
     "buf_cascade":    ("buf_cascade.txt", CASCADE_COLUMNS,    cascade_figures),
+    "chain":          ("chain.txt",       CHAIN_COLUMNS,      chain_figures),
 }
 
 

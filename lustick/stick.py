@@ -38,6 +38,8 @@ class Stick:
     slots: dict = field(default_factory=dict)    # row -> list of Slot
     breaks: dict = field(default_factory=dict)   # row -> set of gate indices k, break between k-1 and k
     tracks: list = field(default_factory=list)
+    sites: int | None = None                     # width of a fill cell, in sites
+    sites_line: int = 0
 
     def where(self, line):
         return f"{self.path}:{line}"
@@ -85,8 +87,21 @@ def _track(stick, words, line):
     return Track(net, layer, index, line, reason)
 
 
+def _width(stick, words, line):
+    """width SITES, the whole width of a fill cell."""
+    where = stick.where(line)
+    if stick.sites is not None:
+        raise StickError(f"{where}: width: second width line, the first is on line {stick.sites_line}")
+    if len(words) != 1:
+        raise StickError(f"{where}: {' '.join(['width', *words])}: expected 'width SITES'")
+    if not (words[0].isascii() and words[0].isdigit()) or int(words[0]) == 0:
+        raise StickError(f"{where}: {words[0]}: not a whole number of sites above zero")
+    stick.sites, stick.sites_line = int(words[0]), line
+
+
 def parse(text: str, path: str = "<stick>") -> Stick:
     stick = None
+    statements = []
     for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -101,15 +116,25 @@ def parse(text: str, path: str = "<stick>") -> Stick:
         if stick is None:
             raise StickError(f"{path}:{number}: {keyword}: 'cell NAME' must come first")
 
+        if keyword in ROWS or keyword == "track":
+            statements.append((number, keyword))
         if keyword in ROWS:
             _row_tokens(stick, keyword, rest, number)
         elif keyword == "track":
             stick.tracks.append(_track(stick, rest, number))
+        elif keyword == "width":
+            _width(stick, rest, number)
         else:
             raise StickError(f"{path}:{number}: {keyword}: unknown statement")
 
     if stick is None:
         raise StickError(f"{path}: no 'cell' line")
+
+    # A fill cell is given by its width alone.
+    if stick.sites is not None and statements:
+        line, keyword = statements[0]
+        raise StickError(f"{stick.where(line)}: {keyword}: a cell given by 'width' holds no rows or tracks")
+
     width = max((len(s) for s in stick.slots.values()), default=0)
     for row in ROWS:
         slots = stick.slots.setdefault(row, [])

@@ -44,7 +44,20 @@ def test_every_bench_deck_is_committed():
     benches = configuration()["bench"]
     assert benches
     for bench in benches:
+        if "command" in bench:
+            # a command bench runs a deck of its own, named in its module
+            module = bench["command"].split()[2]
+            assert (REPO / (module.replace(".", "/") + ".py")).is_file(), bench["name"]
+            continue
         assert (REPO / bench["deck"]).is_file(), bench["name"]
+
+
+def test_chain_command_runs_the_committed_deck():
+    from lustick import chain
+    assert (REPO / chain.BENCH).is_file()
+    bench = {bench["name"]: bench for bench in configuration()["bench"]}["chain"]
+    assert bench["command"] == "python3 -m lustick.chain bench"
+    assert bench["cell"] == "lustick_dycml_buf_1"
 
 
 def test_completion_reduces_the_buffer_run():

@@ -2,6 +2,7 @@
 # tests/test_compile.py : template, edge bands and recorded gaps
 # ==============================================================================
 
+import itertools
 import os
 import re
 import shutil
@@ -25,6 +26,8 @@ LIBRARY = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir
 CASE_CELLS = ["inv", "nand", "tall_cap"]
 PATCH = ROOT / "tests" / "faults" / "spacing_step.patch"
 BAND = ROOT / "tests" / "cases" / "band" / "reference.txt"
+BUFFER = "lustick_dycml_buf_1"
+FILLS = {"lustick_fill_1": 1, "lustick_fill_2": 2, "lustick_fill_4": 4}
 
 
 @pytest.fixture(scope="module")
@@ -223,6 +226,165 @@ def test_garbled_reference_band_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError, match="band.txt"):
         reference_band(path)
+
+
+# ------------------------------------------------------------------------------
+# fill cells
+# ------------------------------------------------------------------------------
+
+def test_fill_cells_are_in_the_band_check():
+    assert set(FILLS) <= set(LIBRARY)
+
+
+@pytest.mark.parametrize("name, sites", FILLS.items())
+def test_fill_size(cells, name, sites):
+    cell = cells[name]
+    assert (cell.width, cell.height) == (sites * SITE_WIDTH, HEIGHT)
+    assert cell.physical_only and cell.lef_class == "CORE SPACER"
+    assert not cell.gaps and not cell.access
+
+
+@pytest.mark.parametrize("name", FILLS)
+def test_fill_holds_only_rails_well_and_implant(cells, rules, name):
+    cell = cells[name]
+    t = template(rules)
+    assert {rect.layer for rect in cell.rects} == {"Metal1", "NWell", "pSD"}
+    for layer in ("Activ", "GatPoly", "Cont", "nSD", "Via1", "Metal2"):
+        assert region(cell, layer).is_empty(), layer
+
+    # full width, at the same heights as the buffer
+    expected = {
+        "NWell": db.Box(-t.nwell_ext, t.well_y, cell.width + t.nwell_ext, t.nwell_top),
+        "pSD":   db.Box(-t.psd_ext, t.well_y, cell.width + t.psd_ext, HEIGHT),
+    }
+    for layer, box in expected.items():
+        assert (region(cell, layer) ^ db.Region(box)).is_empty(), layer
+        logic = region(cells[BUFFER], layer).bbox()
+        assert (box.bottom, box.top) == (logic.bottom, logic.top), layer
+    rails = region(cell, "Metal1")
+    assert rails.count() == 2
+    assert {(box.left, box.right) for box in (polygon.bbox() for polygon in rails.each())} == {(0, cell.width)}
+
+
+@pytest.mark.parametrize("name, sites", FILLS.items())
+def test_fill_lef(cells, name, sites):
+    text = lef.cell_lef(cells[name])
+    lines = text.splitlines()
+    assert "  CLASS CORE SPACER ;" in lines
+    assert f"  SIZE {lef.microns(sites * SITE_WIDTH)} BY 3.36 ;" in lines
+    assert "  SYMMETRY X Y ;" in lines and "  SITE lustick_site ;" in lines
+    assert lines.count("    SHAPE ABUTMENT ;") == 2
+    assert "  OBS" not in lines
+
+
+# ------------------------------------------------------------------------------
+# rows of placed cells
+# ------------------------------------------------------------------------------
+
+ROWS = [(BUFFER, "lustick_fill_1", BUFFER), (BUFFER, "lustick_fill_2", BUFFER),
+        ("lustick_tap", "lustick_fill_4", BUFFER)]
+
+
+def placed_row(cells, names, flips):
+    """Layer regions and length of cells placed left to right, each mirrored about its middle where flipped."""
+    found = {}
+    x = 0
+    for name, flipped in zip(names, flips):
+        cell = cells[name]
+        shift = db.Trans(db.Trans.M90, x + cell.width, 0) if flipped else db.Trans(x, 0)
+        for rect in cell.rects:
+            box = db.Box(rect.x0, rect.y0, rect.x1, rect.y1).transformed(shift)
+            found.setdefault(rect.layer, db.Region()).insert(box)
+        x += cell.width
+    return {layer: shapes.merged() for layer, shapes in found.items()}, x
+
+
+def row_faults(row, length, rules):
+    """Width and spacing faults of the row's NWell and pSD, and breaks in its rails."""
+    r = rules.dbu
+    half = template(rules).rail_half
+    faults = []
+    for layer, width, space in (("NWell", "NW.a", "NW.b"), ("pSD", "pSD.a", "pSD.b")):
+        if not row[layer].width_check(r(width)).is_empty():
+            faults.append(width)
+        if not row[layer].space_check(r(space)).is_empty():
+            faults.append(space)
+    for y in (0, HEIGHT):
+        rail = db.Region(db.Box(0, y - half, length, y + half))
+        if not (rail - row["Metal1"]).is_empty():
+            faults.append(f"rail at {y}")
+    return faults
+
+
+@pytest.mark.parametrize("names", ROWS, ids=lambda names: names[1])
+@pytest.mark.parametrize("flips", list(itertools.product((0, 1), repeat=3)),
+                         ids=lambda flips: "".join("RF"[f] for f in flips))
+def test_fill_closes_the_gap_in_a_row(cells, rules, names, flips):
+    row, length = placed_row(cells, names, flips)
+    assert row_faults(row, length, rules) == []
+    assert row["NWell"].count() == 1
+
+    # pSD runs unbroken over the fill and both seams
+    t = template(rules)
+    start = cells[names[0]].width
+    seams = db.Region(db.Box(start - t.band, t.well_y, start + cells[names[1]].width + t.band, HEIGHT))
+    assert (seams - row["pSD"]).is_empty()
+
+
+@pytest.mark.parametrize("sites", [1, 2])
+def test_row_check_sees_an_empty_gap(cells, rules, sites):
+    from lustick.geometry import Cell
+    cells = dict(cells, gap=Cell("gap", sites * SITE_WIDTH, HEIGHT))
+    row, length = placed_row(cells, (BUFFER, "gap", BUFFER), (0, 0, 0))
+    assert row_faults(row, length, rules) == ["NW.b", "rail at 0", f"rail at {HEIGHT}"]
+
+
+def stacked_taps(cells, offset, neighbours=()):
+    """pSD of a tap and, on the next row, a flipped tap OFFSET to the side, sharing the VDD rail.
+
+    NEIGHBOURS are cells placed left and right of each tap in its own row.
+    """
+    tap = cells["lustick_tap"]
+    row = [(name, -cells[name].width) for name in neighbours[:1]] + [("lustick_tap", 0)]
+    row += [(name, tap.width) for name in neighbours[1:]]
+    below, above = db.Region(), db.Region()
+    for name, x in row:
+        for rect in cells[name].rects:
+            if rect.layer == "pSD":
+                box = db.Box(rect.x0 + x, rect.y0, rect.x1 + x, rect.y1)
+                below.insert(box)
+                above.insert(box.transformed(db.Trans(db.Trans.M0, offset, 2 * HEIGHT)))
+    return (below + above).merged()
+
+
+def psd_faults(psd, rules):
+    r = rules.dbu
+    return [rule for rule, check in (("pSD.a", psd.width_check(r("pSD.a"))), ("pSD.b", psd.space_check(r("pSD.b"))))
+            if not check.is_empty()]
+
+
+# tapcell staggers the taps of neighbouring rows, which put two taps' pSD
+# corner to corner on the shared rail before the tap had its VDD strip
+@pytest.mark.parametrize("sites", [0, 1, 2, 3])
+def test_staggered_taps_in_filled_rows(cells, rules, sites):
+    psd = stacked_taps(cells, sites * SITE_WIDTH, ("lustick_fill_1", "lustick_fill_1"))
+    assert psd_faults(psd, rules) == []
+
+
+@pytest.mark.parametrize("sites", [0, 1, pytest.param(2, marks=pytest.mark.xfail(
+    strict=True, reason="two taps alone, exactly corner to corner, leave a 0.14 um neck of pSD "
+                        "across the rail; in a filled row the neighbours' pSD closes it")), 3])
+def test_staggered_taps_alone(cells, rules, sites):
+    psd = stacked_taps(cells, sites * SITE_WIDTH)
+    assert psd_faults(psd, rules) == []
+
+
+def test_tap_tie_clears_its_vdd_strip(cells, rules):
+    tap = cells["lustick_tap"]
+    strip = min(rect.y0 for rect in tap.rects if rect.layer == "pSD" and rect.x1 - rect.x0 > tap.width)
+    tie = max(rect.y1 for rect in tap.rects if rect.layer == "Activ")
+    assert strip - tie == rules.dbu("pSD.d1")
+    assert HEIGHT - strip == rules.dbu("pSD.a")
 
 
 # ------------------------------------------------------------------------------

@@ -9,9 +9,14 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from lustick import stick
+from lustick.compile import compile_cell
 from lustick.geometry import Cell, Label, Pin, Rect
 from lustick.layout import read_shapes, write_gds
+from lustick.netlist import parse_spice
+from lustick.rules import Rules
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
 
 
@@ -195,6 +200,34 @@ def test_failed_write_keeps_the_old_file(tmp_path):
         write_gds(cell, path)
     assert path.read_bytes() == before
     assert list(tmp_path.iterdir()) == [path]
+
+
+# ==============================================================================
+# Fill cells
+# ==============================================================================
+
+def fill_cell(sites):
+    name = f"lustick_fill_{sites}"
+    netlist = parse_spice(f".SUBCKT {name} VDD VSS\n*.PININFO VDD:B VSS:B\n.ENDS\n", f"{name}.spice")
+    return compile_cell(stick.parse(f"cell {name}\nwidth {sites}\n", f"{name}.stk"), netlist,
+                        Rules.load(ROOT / "rules" / "sg13g2.json"))
+
+
+@pytest.mark.parametrize("writer", ["klayout", "gdstk"])
+@pytest.mark.parametrize("sites", [1, 2, 4])
+def test_fill_draws_rails_well_and_implant_alone(tmp_path, writer, sites):
+    cell = fill_cell(sites)
+    width = sites * 480
+    write_gds(cell, tmp_path / "fill.gds", writer=writer)
+    rails = [(0, -140, width, 140), (0, 3220, width, 3500)]
+    assert read_shapes(tmp_path / "fill.gds", cell.name) == {
+        "Metal1":      rails,
+        "Metal1.pin":  rails,
+        "Metal1.text": [(width // 2, 0, "VSS"), (width // 2, 3360, "VDD")],
+        "NWell":       [(-200, 1680, width + 200, 3370)],
+        "pSD":         [(-70, 1680, width + 70, 3360)],
+        "prBoundary":  [(0, 0, width, 3360)],
+    }
 
 
 # ==============================================================================

@@ -59,7 +59,19 @@ def tap_cell():
              Rect("Metal1", 160, 150, 320, 700, "VSS")]
     pins = [Pin("VDD", "Metal1", rects[1], "INOUT", "POWER"),
             Pin("VSS", "Metal1", rects[0], "INOUT", "GROUND")]
-    return Cell("lustick_tap", 480, 3360, rects=rects, pins=pins, physical_only=True)
+    return Cell("lustick_tap", 480, 3360, rects=rects, pins=pins, physical_only=True,
+                lef_class="CORE WELLTAP")
+
+
+def fill_cell():
+    rects = [Rect("Metal1", 0, -140, 960, 140, "VSS"),
+             Rect("Metal1", 0, 3220, 960, 3500, "VDD"),
+             Rect("NWell", -200, 1680, 1160, 3370),
+             Rect("pSD", -70, 1680, 1030, 3360)]
+    pins = [Pin("VDD", "Metal1", rects[1], "INOUT", "POWER"),
+            Pin("VSS", "Metal1", rects[0], "INOUT", "GROUND")]
+    return Cell("lustick_fill_2", 960, 3360, rects=rects, pins=pins, physical_only=True,
+                lef_class="CORE SPACER")
 
 
 # ==============================================================================
@@ -120,6 +132,22 @@ def test_tap_is_a_welltap():
     text = cell_lef(tap_cell())
     assert "  CLASS CORE WELLTAP ;" in text.splitlines()
     assert "  SIZE 0.48 BY 3.36 ;" in text.splitlines()
+
+
+def test_fill_is_a_spacer():
+    text = cell_lef(fill_cell())
+    lines = text.splitlines()
+    assert "  CLASS CORE SPACER ;" in lines
+    assert "  SIZE 0.96 BY 3.36 ;" in lines
+    assert "  SYMMETRY X Y ;" in lines and "  SITE lustick_site ;" in lines
+    for net in ("VDD", "VSS"):
+        assert "    SHAPE ABUTMENT ;" in pin_block(text, net).splitlines()
+    assert "ANTENNA" not in text and "  OBS" not in text
+
+
+def test_unknown_class_fails():
+    with pytest.raises(ValueError, match="class 'CORE FILLER' is not one of"):
+        cell_lef(replace(fill_cell(), lef_class="CORE FILLER"))
 
 
 def test_pin_directions_and_uses():
@@ -192,7 +220,7 @@ def test_obs_shapes():
     assert found[("OBS", "Metal2")] == [(780, 1050, 900, 1350)]
 
 
-@pytest.mark.parametrize("cell", [small_cell(), tap_cell()], ids=["small", "tap"])
+@pytest.mark.parametrize("cell", [small_cell(), tap_cell(), fill_cell()], ids=["small", "tap", "fill"])
 def test_pins_and_obs_cover_the_metal_exactly(cell):
     found = sections(cell_lef(cell))
     for layer in METALS:
@@ -259,7 +287,7 @@ def test_half_dbu_fails():
 
 
 def test_every_number_is_clean():
-    text = cell_lef(small_cell()) + cell_lef(tap_cell()) + site_lef()
+    text = cell_lef(small_cell()) + cell_lef(tap_cell()) + cell_lef(fill_cell()) + site_lef()
     lines = text.splitlines()
     for antenna, decimals in ((False, 3), (True, 6)):
         picked = "\n".join(line for line in lines if ("ANTENNA" in line) == antenna)
@@ -417,6 +445,15 @@ def test_openroad_reads_the_tap(tmp_path):
     assert code == 0, output
     assert complaints(output) == [], output
     assert "MASTER 480 3360 CORE_WELLTAP lustick_site" in output.splitlines()
+
+
+def test_openroad_reads_the_fill(tmp_path):
+    code, output = openroad_read(tmp_path, cell_lef(fill_cell()), "lustick_fill_2")
+    assert code == 0, output
+    assert complaints(output) == [], output
+    assert "MASTER 960 3360 CORE_SPACER lustick_site" in output.splitlines()
+    terms = sorted(line for line in output.splitlines() if line.startswith("MTERM"))
+    assert terms == ["MTERM VDD INOUT POWER", "MTERM VSS INOUT GROUND"]
 
 
 @pytest.mark.parametrize("broken", [

@@ -308,6 +308,43 @@ def test_uncontacted_series_node(rules):
 
 
 # ------------------------------------------------------------------------------
+# fill cells
+# ------------------------------------------------------------------------------
+
+FILL_NETLIST = ".SUBCKT lustick_fill_2 VDD VSS\n*.PININFO VDD:B VSS:B\n.ENDS\n"
+
+
+def test_fill_width_in_sites():
+    parsed = stick.read(ROOT / "cells" / "lustick_fill_4" / "lustick_fill_4.stk")
+    assert (parsed.cell, parsed.sites, parsed.sites_line) == ("lustick_fill_4", 4, 4)
+    assert parsed.slots == {"p": [], "n": []} and not parsed.tracks
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell f\nwidth\n", "fill.stk:2: width: expected 'width SITES'"),
+    ("cell f\nwidth 2 sites\n", "fill.stk:2: width 2 sites: expected 'width SITES'"),
+    ("cell f\nwidth 0\n", "fill.stk:2: 0: not a whole number of sites above zero"),
+    ("cell f\nwidth 1.5\n", "fill.stk:2: 1.5: not a whole number of sites above zero"),
+    ("cell f\nwidth -1\n", "fill.stk:2: -1: not a whole number of sites above zero"),
+    ("cell f\nwidth two\n", "fill.stk:2: two: not a whole number of sites above zero"),
+    ("cell f\nwidth 2\n\nwidth 2\n", "fill.stk:4: width: second width line, the first is on line 2"),
+    ("cell f\nwidth 2\np . .\n", "fill.stk:3: p: a cell given by 'width' holds no rows or tracks"),
+    ("cell f\nn tie\nwidth 1\n", "fill.stk:2: n: a cell given by 'width' holds no rows or tracks"),
+    ("cell f\nwidth 4\ntrack VDD metal1 1\n", "fill.stk:3: track: a cell given by 'width' holds no rows or tracks"),
+    ("width 2\ncell f\n", "fill.stk:1: width: 'cell NAME' must come first"),
+])
+def test_malformed_fill_is_refused(text, message):
+    with pytest.raises(stick.StickError, match=f"^{re.escape(message)}$"):
+        stick.parse(text, "fill.stk")
+
+
+def test_fill_with_devices_is_refused(rules):
+    fill = stick.parse("cell inv\nwidth 2\n", "fill.stk")
+    assert refusal(fill, read_spice(CASES / "inv.spice"), rules) == \
+        "fill.stk:2: a fill cell holds no devices, but inv has mp, mn"
+
+
+# ------------------------------------------------------------------------------
 # command line writes nothing half
 # ------------------------------------------------------------------------------
 
@@ -340,6 +377,17 @@ def compile_command(stick_path, netlist, **outputs):
     for option, path in outputs.items():
         command += [f"--{option}", str(path)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_malformed_fill_file_is_refused_by_the_compiler(tmp_path):
+    netlist = tmp_path / "lustick_fill_2.spice"
+    netlist.write_text(FILL_NETLIST)
+    gds, lef = tmp_path / "out.gds", tmp_path / "out.lef"
+    result = compile_command("tests/cases/stick/fill_rows.stk", netlist, gds=gds, lef=lef)
+    assert result.returncode == 1
+    assert result.stderr == ("lustick.compile: tests/cases/stick/fill_rows.stk:5: p: "
+                             "a cell given by 'width' holds no rows or tracks\n")
+    assert not gds.exists() and not lef.exists()
 
 
 def test_failed_compile_removes_an_earlier_output_set(tmp_path, buffer_spice):

@@ -26,6 +26,21 @@ MAX_CAPACITANCE_FF = {
     "CLKO": 3 * CLK_CAP_FF + WIRE_FF,
 }
 
+# ------------------------------------------------------------------------------
+# port levels, read by lustick/erc.py
+# ------------------------------------------------------------------------------
+
+PORT_LEVELS = {
+    "A":    "in_dycml",
+    "A_N":  "in_dycml",
+    "CLK":  "in_full",
+    "Y":    "out_dycml",
+    "Y_N":  "out_dycml",
+    "CLKO": "out_full",
+    "VDD":  "supply",
+    "VSS":  "supply",
+}
+
 
 @h.module
 class lustick_dycml_buf_1:

@@ -6,6 +6,12 @@ import sys
 
 import hdl21 as h
 
+# ------------------------------------------------------------------------------
+# port levels, read by lustick/erc.py
+# ------------------------------------------------------------------------------
+
+PORT_LEVELS = {"VDD": "supply", "VSS": "supply"}
+
 
 @h.module
 class lustick_tap:

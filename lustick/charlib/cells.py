@@ -75,7 +75,7 @@ BUFFER = DynamicCell(
 )
 
 CELLS = {cell.name: cell for cell in (BUFFER,)}
-PHYSICAL = ("lustick_tap",)
+PHYSICAL = ("lustick_tap", "lustick_fill_1", "lustick_fill_2", "lustick_fill_4")
 
 
 # ==============================================================================

@@ -88,18 +88,27 @@ def kit_file(relative, pdk_root=None):
 # Deck
 # ==============================================================================
 
-def deck(body, corner, cells, root, params=None, pdk_root=None):
-    """BODY, a bench deck as signoff takes it, with the models, corner and cells put in front."""
+def deck(body, corner, cells, root, params=None, pdk_root=None, header=None):
+    """BODY, a bench deck as signoff takes it, with the models, corner and cells put in front.
+
+    HEADER, a file of models, temperature and vdd such as signoff's, stands in
+    for the project's own lines where it is given.
+    """
     lines = body.splitlines()
     if not lines:
         raise RunError("empty deck")
-    models = kit_file(MODEL_LIB, pdk_root)
-    head = [
-        f"* {lines[0].lstrip('* ').strip()} at {corner.name}",
-        f".lib {models} mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
+    head = [f"* {lines[0].lstrip('* ').strip()} at {corner.name}"]
+    if header is not None:
+        if not Path(header).is_file():
+            raise RunError(f"{header}: no such header")
+        head.append(f".include {Path(header).resolve()}")
+    else:
+        models = kit_file(MODEL_LIB, pdk_root)
+        head += [
+            f".lib {models} mos_{corner.process}",
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}",
+        ]
     for name, value in (params or {}).items():
         head.append(f".param {name}={value}")
     for cell in cells:
@@ -136,11 +145,11 @@ def read_values(output):
     return values
 
 
-def run(body, folder, corner, cells, root, expect=(), params=None, pdk_root=None):
+def run(body, folder, corner, cells, root, expect=(), params=None, pdk_root=None, header=None):
     """Run BODY at CORNER in FOLDER with one thread, and return the values it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(body, corner, cells, root, params, pdk_root))
+    (folder / "run.sp").write_text(deck(body, corner, cells, root, params, pdk_root, header))
 
     # The kit's .spiceinit loads the PSP model through $PDK, which must name this kit.
     init = kit_file(SPICEINIT, pdk_root).read_text()

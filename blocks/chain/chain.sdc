@@ -1,5 +1,5 @@
 # ==============================================================================
-# chain2.sdc : clock, inputs and loads for chain2
+# chain.sdc : clock, inputs and loads of the chain block
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
@@ -11,8 +11,9 @@ if {![info exists clock_period]} {
 create_clock -name clk -period $clock_period \
   -waveform [list 0 [expr {$clock_period / 2.0}]] [get_ports CLK]
 
-# Propagate the clock so that u2 sees the CLK->CLKO rise and fall delays;
-# their difference narrows the high pulse at u2/CLK.
+# Each stage is clocked by the CLKO of the stage before it. Propagating the
+# clock carries it through every CLK->CLKO arc, whose rise and fall delays
+# narrow the high pulse at each later CLK pin.
 set_propagated_clock [all_clocks]
 
 # ------------------------------------------------------------------------------
@@ -22,7 +23,7 @@ set_input_delay      0.10 -clock clk [get_ports {A A_N}]
 set_input_transition 0.06            [get_ports {CLK A A_N}]
 
 # ------------------------------------------------------------------------------
-# output loads, one stage's pins each
+# output loads, one buffer's pins each
 # ------------------------------------------------------------------------------
 set_load 0.0011 [get_ports {Y Y_N}]
 set_load 0.0184 [get_ports CLKO]

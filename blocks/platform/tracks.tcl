@@ -1,0 +1,14 @@
+# ==============================================================================
+# tracks.tcl : routing tracks of the lustick platform
+# ==============================================================================
+
+# Metal1 runs on the cell's inner tracks (y = k x 0.42). Metal2 is offset by
+# half a site, so that no vertical track lies on a cell side and every pin
+# column of a cell sits on a track.
+make_tracks Metal1    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
+make_tracks Metal2    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
+make_tracks Metal3    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.48
+make_tracks Metal4    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
+make_tracks Metal5    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.48
+make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
+make_tracks TopMetal2 -x_offset 2.00 -x_pitch 4.00 -y_offset 2.00 -y_pitch 4.00

@@ -13,9 +13,9 @@ Two commands build and check everything, run from the repository root.
 | command | does |
 | --- | --- |
 | `make` | checks the rule table against the kit deck, then builds every view of every cell: schematic SPICE, GDS, LEF, the site LEF and the committed copies in `lef/` |
-| `make test` | runs the unit tests, characterises the cells (Liberty in `build/lib/`, Verilog in `build/verilog/`), then runs `signoff run signoff/lustick.toml` and the tests of `tests/extracted` on the extracted cells |
+| `make test` | runs the unit tests, characterises the cells (Liberty in `build/lib/`, Verilog in `build/verilog/`), places and routes the chain block, checks its levels, then runs `signoff run signoff/lustick.toml`, the tests of `tests/extracted`, the block's OpenSTA period and the bench's agreement with it (section 7) |
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. `make` checks
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`; `make` and `.ci/run` stop when it is unset. The block's platform takes OpenRCX's rule file and the GDS layer map of OpenROAD-flow-scripts' ihp-sg13g2 platform from `$FLOW_HOME`, which `.ci/run` sets to `/opt/orfs/flow` when it is unset. `openroad`, `sta` and `ngspice` must be on `PATH`. `make` checks
 the rule table against the deck under the `PDK_ROOT` it is given, again whenever that folder or its deck changes, and
 stops when the deck is missing. `make` also
 expects two Python environments, which `.ci/run` creates on a clean clone and which can be made by hand:
@@ -87,12 +87,15 @@ The cells built so far are listed below.
 
 | cell | what | state |
 | --- | --- | --- |
-| `lustick_tap` | n+ tie of the NWell to VDD, p+ tie of the substrate to VSS, 0.96 x 3.36 um | drawn, clean in DRC and LVS |
+| `lustick_tap` | n+ tie of the NWell to VDD, p+ tie of the substrate to VSS, 0.96 x 3.36 um, with a pSD strip along its VDD edge so that staggered taps in neighbouring rows meet edge to edge | drawn, clean in DRC and LVS |
+| `lustick_fill_1`, `lustick_fill_2`, `lustick_fill_4` | rails, NWell and pSD across a gap of one, two or four sites, 0.48, 0.96 and 1.92 x 3.36 um | drawn, clean in LVS and LEF, and in the routed block; signoff's DRC places each between two buffers, whose far ends then lie more than 20 um from a tap (LU.a, LU.b), as listed in `signoff/pending` |
 | `lustick_dycml_buf_1` | DyCML buffer with a completion output `CLKO` sensed from Y and Y_N and gated by CLK, 32.16 x 3.36 um (108.1 um2) | drawn, clean in DRC and LVS; characterised at four corners (logic, liberty and arcs pass); benches run after extraction, rows open as listed in `signoff/pending` |
 
 Every row cell is 3.36 um high on the 0.48 um `lustick_site`, with Metal1 rails centred on its top and bottom edges
 and NWell and pSD edges at the same height in every logic cell. Near each side an edge band of 0.11 um holds only
-the rails, NWell and pSD, so that any two cells abut alike.
+the rails, NWell and pSD, so that any two cells abut alike. A logic cell's NWell reaches 0.20 um past its sides, so a
+gap of one or two sites between two cells would leave an NWell space under NW.b (0.62 um). A fill cell closes such a
+gap.
 
 ## 4. Stick diagrams
 
@@ -127,6 +130,11 @@ track when that lies between the rows' pads (tracks 3 to 5). The file must be UT
 A file that names a device the netlist lacks, omits one, or joins two nets is refused with its file, line and name.
 A net with terminals in several columns and no track is drawn open and reported, so that LVS shows it. An open
 signal port usually leaves its pin without access points, and is then refused.
+
+A fill cell has no rows and no tracks. Its stick file gives the cell's width in sites instead, as in `width 2` for a
+cell 0.96 um wide, and the compiler draws the rails, NWell and pSD across that width and nothing else, under the LEF
+class CORE SPACER. A `width` line that is repeated, is not a whole number above zero, or stands beside a row or track
+line is refused with its file and line.
 
 ## 5. Testbenches
 
@@ -207,12 +215,9 @@ what a driving stage does when it precharges. A point that never passes fails th
 Liberty gives each DyCML gate a rising_edge arc from CLK to each data output's fall, a falling_edge arc to its
 precharge rise, and a combinational positive-unate arc from CLK to `CLKO`, so that OpenSTA carries the clock through
 a chain. The CLK pin's `min_pulse_width_high` is t_c of a stage whose outputs carry their `max_capacitance` and whose
-CLK comes from a `CLKO` like its own. `lustick_tap` is a physical-only cell. The Verilog model's `specify` delays are
-the middle entries of the typical file's tables, and the file says so.
-
-`sta/chain2/` times two buffers in a chain with OpenSTA at every corner and reports the pulse-width check of each
-CLK pin (`make sta`, which `make test` runs last). OpenSTA checks pulse width only where a clock tree ends, and the
-CLK to `CLKO` arc carries the tree on, so the script cuts each stage's arc in turn while it reports that stage.
+CLK comes from a `CLKO` like its own. `lustick_tap` and the fill cells are physical-only cells, written into the
+Liberty with their LEF area. The Verilog model's `specify` delays are the middle entries of the typical file's
+tables, and the file says so.
 
 `tests/test_charlib.py` tests the readers, the table builders, the Liberty reader and writers on hand-written
 inputs in `tests/cases/charlib/`, and `tests/test_models.py` holds the committed Liberty to the cell's source.
@@ -221,7 +226,83 @@ with a second simulation of its own (decks in `tests/cases/charlib_second/`), an
 at a 1 ps step. signoff's arcs check simulates the delays, slews, capacitances, energies and leakage again, but not
 setup, hold or pulse width.
 
-## 7. Adding a cell
+## 7. The routed block
+
+`blocks/chain/` is the first block: four `lustick_dycml_buf_1` in a chain, the first clocked by the block's `CLK`
+and each later one by the `CLKO` of the one before it, fed by its `Y` and `Y_N`. The tap and the fill cells are
+placed by the flow. `make block` builds the platform in `build/platform/` and places and routes the block with
+OpenROAD (`blocks/flow.tcl`) into `build/block/chain/`, where KLayout merges the cells' GDS into the block's
+(`blocks/merge.py`). signoff's `routed` check judges that GDS in the kit's DRC and LVS decks.
+
+The platform is made from the kit's tech LEF and lustick's own LEF and Liberty. Its parts are listed below.
+
+| part | value |
+| --- | --- |
+| rows | `lustick_site`, 0.48 x 3.36 um, alternate rows flipped |
+| tracks | Metal1 at y = k x 0.42 um, Metal2 at x = 0.24 + k x 0.48 um, Metal3 to Metal5 on 0.48 or 0.42 um (`blocks/platform/tracks.tcl`) |
+| taps | `lustick_tap` every 19 um in the first and last rows and every 38 um, staggered, in the rows between (`tapcell -distance 19`) |
+| fill | `lustick_fill_4`, `_2` and `_1` in every gap left after placement |
+| power | Metal1 rails on the row edges, run on to a Metal3 and Metal4 ring outside the rows, which carries the supply pins |
+| vias | the kit's long single-cut vias (`Via1_XY_s` and the like) only; the short ones are not DEFAULT in the platform's copy of the tech LEF |
+| signal layers | Metal2 to Metal4 |
+| parasitics | OpenRCX with the ihp-sg13g2 platform's `rcx_patterns.rules` |
+
+The router left Metal2 and Metal3 islands under the kit's 0.144 um2 area rule (M2.d, M3.d) between two stacked
+short vias, so the platform offers it only the long ones. Straps over the rows put via stacks on the rails whose
+Metal2 came within M2.b of the buffer's Metal2 near its top edge, so the rails join the supply at the ring. The
+32.16 um buffer does not fit between the first and last rows' taps, 19 um apart, and the flow stops when a cell
+wider than 37 sites lands in either of those rows. The block is 90.24 x 33.60 um with six rows of 168 sites, and
+place and route takes about 7 s.
+
+`python -m lustick.erc NETLIST.v` checks the levels of section 5.2 on a block's structural Verilog. Each cell's
+source gives its port levels in `PORT_LEVELS`, as below.
+
+| level | ports |
+| --- | --- |
+| `in_dycml` | data inputs into a pull-down network, which take a DyCML or a full-swing signal |
+| `in_cpl` | data inputs into a CPL network, full swing only |
+| `in_full` | `CLK` and other full-swing inputs |
+| `out_dycml` | `Y`, `Y_N` of a DyCML gate |
+| `out_full` | `CLKO`, and the outputs of the self-timed buffer and of static cells |
+| `supply` | `VDD`, `VSS` |
+
+The check fails on a DyCML output that reaches a CPL or full-swing input, an undriven input, a net with two
+drivers, an undriven block output and a port it cannot classify. A block input counts as a full-swing driver.
+`make erc` runs it on `blocks/chain/chain.v` and on the routed netlist.
+
+OpenSTA reads the routed netlist, its SPEF and the four Liberty files (`python -m lustick.period`). The clock is
+propagated through every CLK to `CLKO` arc, and OpenSTA checks pulse width only where a clock tree ends, so the
+script cuts each stage's arc in turn and reports that stage's check. The high pulse at a stage's CLK pin is half the
+period less what the stages before it take from it, so each corner's least period follows from one report, and is
+then checked at that period and 1 ps below it. `make sta` prints the periods.
+
+`benches/chain.sp` runs the routed block, its wiring converted from the SPEF by `python -m lustick.spef`, for eight
+cycles of a fixed pattern with full-swing inputs that change in the middle of each precharge. `chain.ok` is 1 when,
+in every cycle, every stage's low output is at most 0.4 x VDD and its swing at least 0.6 x VDD at its own clock's
+fall, and the last stage's `CLKO` reaches 0.9 x VDD while its clock is high. The high output's drop is printed as
+`chain.high_drop_v`. signoff runs the bench through `python3 -m lustick.chain bench` at each corner's STA period
+(row `chain_sta`) and at 500 MHz (row `chain_500`).
+
+`make agreement` runs the same bench at each corner's STA period and then searches, in at most eight runs, for the
+least period at which it is right: down to half the STA period when it is right there, up to twice it when it is
+not. It fails when the bench is wrong at the STA period or when the two periods differ by more than 10%, unless a
+row `brief:agreement:CORNER` in `signoff/pending` lists that corner's miss. A listed corner that agrees fails too,
+so that its row is removed. The figures of the make test run of issue 19 are below.
+
+| corner | STA period, ns | bench's least period, ns | difference |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | 1.449 | 1.358 | -6.3% |
+| slow_1p08V_125C | 2.632 | 2.303 | -12.5% (listed) |
+| typ_1p00V_25C | 2.737 | 2.288 | -16.4% (listed) |
+| slow_0p90V_125C | 5.290 | 4.133 | -21.9% (listed) |
+
+Every stage is limited by the last one, whose pulse is the narrowest. The STA period is the longer at every corner,
+because the CLK pin's `min_pulse_width_high` is t_c with every output at its `max_capacitance`, while a stage of the
+chain drives one stage and its wire. `tests/extracted/test_block.py` compares the typical period with a hand
+estimate from the Liberty tables, and plants a `CLKO` 50% later on a copy of the typical Liberty file, which moves
+the STA period to 2.163 ns and makes the agreement fail.
+
+## 8. Adding a cell
 
 A new cell needs a folder `cells/NAME/` with `NAME.py`, an Hdl21 module of the same name with directed ports and
 `VDD`, `VSS` as inouts, and `NAME.stk`. The Makefile and the tests take the cell list from `cells/*/`, so the cell
@@ -229,7 +310,7 @@ is built and checked against the edge band at once. It must also be added to `ce
 which a test holds equal to that list, and its row and fault entries in `signoff/pending` are removed as signoff
 starts to pass them.
 
-## 8. Repository
+## 9. Repository
 
 The repository is laid out as below.
 
@@ -243,7 +324,8 @@ The repository is laid out as below.
 | `lustick/measure.py` | reduces the benches' `wrdata` tables to their figures, standard library only |
 | `lustick/charlib/` | the project's own ngspice runs on the extracted cells, characterisation, and the Liberty and Verilog writers |
 | `lib/`, `verilog/` | committed Liberty of each corner and Verilog model of each logic cell, generated by `make models` |
-| `sta/` | OpenSTA scripts that time chains of the cells |
+| `blocks/` | the platform's scripts, the OpenROAD flow, the GDS merge, and each block's Verilog, SDC and floorplan |
+| `lustick/erc.py`, `lustick/period.py`, `lustick/spef.py`, `lustick/chain.py` | the block's level check, OpenSTA period, SPEF to SPICE, and chain bench with its agreement |
 | `benches/` | ngspice decks for signoff's `[[bench]]` entries |
 | `cells/NAME/` | Hdl21 source and stick diagram of each cell |
 | `lef/` | committed LEF of every cell and of the site, held to the fresh build by signoff's rebuilt check |
