@@ -20,9 +20,9 @@ WORDS     = INPUTS + OUTPUTS + (SUPPLY,)
 FULL_ONLY = {"in_cpl": "CPL input", "in_full": "full-swing input"}
 
 # Verilog subset
-TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|`timescale[^\n]*|\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
+TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
                    r"|\d+'[bB][01_]+|\d+|[()\[\]{},;.:=#]", re.DOTALL)
-SKIPPED    = re.compile(r"\s|//|/\*|`timescale")
+SKIPPED    = re.compile(r"\s|//|/\*")
 SIMPLE     = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*\Z")
 SIZED      = re.compile(r"(\d+)'[bB]([01_]+)\Z")
 DIRECTIONS = ("input", "output", "inout")
@@ -94,6 +94,7 @@ class Instance:
 @dataclass
 class Module:
     name: str
+    path: str
     line: int
     ports: list = field(default_factory=list)
     directions: dict = field(default_factory=dict)
@@ -158,9 +159,7 @@ class _Reader:
         if token is not None and SIMPLE.match(token) and token not in KEYWORDS + REFUSED:
             return self.take()
         if token is not None and token.startswith("\\"):
-            self.take()
-            # an escaped simple name is the same net as the bare one
-            return token[1:] if SIMPLE.match(token[1:]) else token
+            return self.take()[1:]
         self.fail(f"{what} expected, '{token}' found" if token else f"the file ends early, {what} expected")
 
     def integer(self):
@@ -205,7 +204,7 @@ class _Reader:
     def module(self):
         line = self.line()
         self.take("module")
-        module = Module(self.name("module name"), line)
+        module = Module(self.name("module name"), self.path, line)
 
         # header, ANSI or not
         if self.peek() == "(":
@@ -245,6 +244,15 @@ class _Reader:
         for port in module.ports:
             if port not in module.directions:
                 raise ErcError(f"{self.path}:{module.line}: port {port} of module {module.name} has no direction")
+
+        # Escaped names lose their backslash, so a net \y[1] next to a bus y is refused, not merged.
+        bits = set()
+        for name in module.ranges:
+            for bit in module.bits(name):
+                if bit in bits:
+                    raise ErcError(f"{self.path}:{module.line}: {bit} of module {module.name} is both a net "
+                                   "and a bus bit")
+                bits.add(bit)
         return module
 
     def declare(self, module, name, kind, span, line):
@@ -328,15 +336,15 @@ class _Reader:
             return parts
 
         token = self.peek()
+        line = self.line()
         sized = SIZED.match(token or "")
         if sized:
             width, digits = int(sized.group(1)), sized.group(2).replace("_", "")
             if not 0 < len(digits) <= width:
                 self.fail(f"constant {token} does not fit its width")
             self.take()
-            return [("constant", f"1'b{digit}", None, None) for digit in digits.rjust(width, "0")]
+            return [("constant", f"1'b{digit}", None, line) for digit in digits.rjust(width, "0")]
 
-        line = self.line()
         name = self.name("net name")
         span = None
         if self.peek() == "[":
@@ -350,13 +358,18 @@ class _Reader:
         return [("net", name, span, line)]
 
 
+def parse_netlist(text, path):
+    """Modules of structural Verilog text, by name."""
+    return _Reader(text, str(path)).modules()
+
+
 def read_netlist(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise ErcError(f"{path}: {error}") from None
-    return _Reader(text, str(path)).modules()
+    return parse_netlist(text, path)
 
 
 # ==============================================================================

@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .erc import ErcError, parse_netlist
 from .files import write_text
 
 # supply pins the Verilog leaves out, and the block nodes they join
@@ -33,17 +34,10 @@ DIRECTIONS     = ("I", "O", "B")
 GROUND_NAMES   = ("0", "gnd")
 
 # tokens
-NUMBER        = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-KEYWORD       = re.compile(r"\*[A-Z][A-Z0-9_]*")
-INDEX         = re.compile(r"\*(\d+)")
-SPEF_TOKEN    = re.compile(r'\s+|//[^\n]*|(?s:/\*.*?\*/)|"(?:[^"\\\n]|\\.)*"|(?:\\.|[^\s"\\/]|/(?![/*]))+')
-VERILOG_TOKEN = re.compile(r"\s+|//[^\n]*|(?s:/\*.*?\*/)|\\\S+|[A-Za-z_][\w$]*|\d+'[sS]?[bBoOdDhH][\w?]+"
-                           r"|\d+|[()\[\]{},;.:#=]")
-
-# Verilog words
-VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "supply0", "supply1",
-                    "tri", "assign", "reg", "parameter", "localparam", "always", "initial", "generate"}
-NET_KINDS        = ("wire", "supply0", "supply1", "tri")
+NUMBER  = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+KEYWORD = re.compile(r"\*[A-Z][A-Z0-9_]*")
+INDEX   = re.compile(r"\*(\d+)")
+TOKEN   = re.compile(r'\s+|//[^\n]*|"(?:[^"\\\n]|\\.)*"|(?:\\.|[^\s"\\/]|/(?!/))+')
 
 
 class SpefError(Exception):
@@ -81,7 +75,6 @@ class Element:
 class DNet:
     name: str
     line: int
-    total: float                                      # farads, as the file states it
     ports: list = field(default_factory=list)         # (port, line)
     pins: list = field(default_factory=list)          # (instance, pin, cell or None, line)
     capacitors: list = field(default_factory=list)
@@ -102,11 +95,11 @@ def _spef_lines(text, path):
     position = 0
     line = 1
     current, tokens = None, []
-    for match in SPEF_TOKEN.finditer(text):
+    for match in TOKEN.finditer(text):
         if match.start() != position:
             raise SpefError(f"{path}:{line}: cannot read '{_excerpt(text, position)}'")
         token = match.group()
-        if not (token[0].isspace() or token.startswith("//") or token.startswith("/*")):
+        if not (token[0].isspace() or token.startswith("//")):
             if line != current:
                 if tokens:
                     yield current, tokens
@@ -182,10 +175,7 @@ class _SpefReader:
             index += 1
         if cut is None:
             return self.plain(raw, line), None
-        suffix = raw[cut + 1:]
-        if INDEX.fullmatch(suffix):
-            suffix = self.expand(suffix, line)
-        return self.plain(raw[:cut], line), self.plain(suffix, line)
+        return self.plain(raw[:cut], line), self.plain(raw[cut + 1:], line)
 
     def name(self, token, line):
         name, suffix = self.node(token, line)
@@ -207,29 +197,6 @@ class _SpefReader:
         if unit not in self.scales:
             raise SpefError(f"{self.where(line)}: no {unit} before this value")
         return value * self.scales[unit]
-
-    def attributes(self, tokens, line):
-        """The *C, *L, *S and *D attributes of a port or pin; the driving cell or None."""
-        cell = None
-        index = 0
-        while index < len(tokens):
-            keyword = tokens[index]
-            count = {"*C": 2, "*L": 1, "*D": 1}.get(keyword)
-            if keyword == "*S":
-                count = 0
-                while index + 1 + count < len(tokens) and NUMBER.fullmatch(tokens[index + 1 + count]):
-                    count += 1
-                if count not in (2, 4):
-                    raise self.garbled(line, tokens)
-            elif count is None or index + count >= len(tokens):
-                raise self.garbled(line, tokens)
-            arguments = tokens[index + 1:index + 1 + count]
-            if keyword == "*D":
-                cell = self.plain(arguments[0], line)
-            elif not all(NUMBER.fullmatch(argument) for argument in arguments):
-                raise self.garbled(line, tokens)
-            index += 1 + count
-        return cell
 
     # statements
 
@@ -269,12 +236,13 @@ class _SpefReader:
         for unit in ("*C_UNIT", "*R_UNIT"):
             if unit not in self.scales:
                 raise SpefError(f"{self.where(line)}: no {unit} before the first *D_NET")
-        if len(arguments) not in (2, 4) or (len(arguments) == 4 and arguments[2] != "*V"):
-            raise SpefError(f"{self.where(line)}: *D_NET takes a net, its total capacitance and an optional *V")
+        if len(arguments) != 2:
+            raise SpefError(f"{self.where(line)}: *D_NET takes a net and its total capacitance")
         name = self.name(arguments[0], line)
         if name in self.spef.nets:
             raise SpefError(f"{self.where(line)}: second *D_NET {name} (first at line {self.spef.nets[name].line})")
-        self.net = DNet(name, line, self.value(arguments[1], "*C_UNIT", line))
+        self.value(arguments[1], "*C_UNIT", line)
+        self.net = DNet(name, line)
         self.section = None
 
     def begin_section(self, keyword, arguments, line):
@@ -329,9 +297,8 @@ class _SpefReader:
                 raise SpefError(f"{self.where(line)}: *{match.group(1)} is mapped twice")
             self.names[match.group(1)] = tokens[1]
         elif section == "*PORTS":
-            if len(tokens) < 2 or tokens[1] not in DIRECTIONS:
+            if len(tokens) != 2 or tokens[1] not in DIRECTIONS:
                 raise self.garbled(line, tokens)
-            self.attributes(tokens[2:], line)
             self.spef.ports[self.name(tokens[0], line)] = line
         elif section == "*CONN":
             self.connection(line, tokens)
@@ -354,9 +321,12 @@ class _SpefReader:
                 raise self.garbled(line, tokens)
             self.node(tokens[1], line)
             return
+        # the driving cell (*D) is the one attribute OpenRCX writes
         if kind not in ("*P", "*I") or len(tokens) < 3 or tokens[2] not in DIRECTIONS:
             raise self.garbled(line, tokens)
-        cell = self.attributes(tokens[3:], line)
+        if tokens[3:] and (kind == "*P" or len(tokens) != 5 or tokens[3] != "*D"):
+            raise self.garbled(line, tokens)
+        cell = self.plain(tokens[4], line) if tokens[3:] else None
         name, suffix = self.node(tokens[1], line)
         if kind == "*P":
             if suffix is not None:
@@ -390,208 +360,48 @@ def read_spef(path):
 # Structural Verilog
 # ==============================================================================
 
-@dataclass
-class Instance:
-    cell: str
-    name: str
-    line: int
-    pins: dict = field(default_factory=dict)          # pin -> net, None when left open
-
-
-@dataclass
-class Module:
-    name: str
-    path: Path
-    line: int
-    ports: list = field(default_factory=list)         # bit names in declared order
-    nets: set = field(default_factory=set)            # scalar nets and bus bits
-    instances: dict = field(default_factory=dict)     # name -> Instance, in file order
-
-
-def _verilog_tokens(text, path):
-    position = 0
-    line = 1
-    for match in VERILOG_TOKEN.finditer(text):
-        if match.start() != position:
-            raise SpefError(f"{path}:{line}: cannot read '{_excerpt(text, position)}'")
-        token = match.group()
-        if not (token[0].isspace() or token.startswith("//") or token.startswith("/*")):
-            if token[0] == "\\":
-                yield "name", token[1:], line
-            elif token[0].isalpha() or token[0] == "_":
-                yield ("keyword" if token in VERILOG_KEYWORDS else "name"), token, line
-            elif token[0].isdigit():
-                yield ("number" if token.isdigit() else "constant"), token, line
-            else:
-                yield "symbol", token, line
-        line += token.count("\n")
-        position = match.end()
-    if position != len(text):
-        raise SpefError(f"{path}:{line}: cannot read '{_excerpt(text, position)}'")
-
-
-class _VerilogReader:
-    """Flat named-connection netlists, as OpenROAD's write_verilog writes them."""
-
-    def __init__(self, path, text):
-        self.path = Path(path)
-        self.tokens = list(_verilog_tokens(text, self.path))
-        self.index = 0
-
-    def where(self, line):
-        return f"{self.path}:{line}"
-
-    def peek(self):
-        if self.index >= len(self.tokens):
-            line = self.tokens[-1][2] if self.tokens else 1
-            raise SpefError(f"{self.where(line)}: file ends inside a module")
-        return self.tokens[self.index]
-
-    def take(self, kind=None, text=None):
-        token = self.peek()
-        if (kind and token[0] != kind) or (text and token[1] != text):
-            wanted = f"'{text}'" if text else f"a {kind}"
-            raise SpefError(f"{self.where(token[2])}: {wanted} expected, '{token[1]}' found")
-        self.index += 1
-        return token
-
-    def at(self, text):
-        return self.peek()[1] == text and self.peek()[0] in ("symbol", "keyword")
-
-    def names(self):
-        """Comma-separated names up to ';' or ')'."""
-        names = [self.take("name")[1]]
-        while self.at(","):
-            self.take()
-            names.append(self.take("name")[1])
-        return names
-
-    def bits(self):
-        """An optional [msb:lsb] range, as bit indices in declared order."""
-        if not self.at("["):
-            return None
-        self.take()
-        first = int(self.take("number")[1])
-        self.take("symbol", ":")
-        last = int(self.take("number")[1])
-        self.take("symbol", "]")
-        step = 1 if last >= first else -1
-        return list(range(first, last + step, step))
-
-    def declaration(self, module, shapes, directions):
-        _, kind, line = self.take()
-        bits = self.bits()
-        for name in self.names():
-            shape = None if bits is None else tuple(bits)
-            if shapes.get(name, shape) != shape:
-                raise SpefError(f"{self.where(line)}: {name} is declared twice with different widths")
-            shapes[name] = shape
-            if kind in ("input", "output", "inout"):
-                directions[name] = kind
-        self.take("symbol", ";")
-
-    def connection(self, instance, pin, shapes):
-        """The net of one .PIN(...) connection, or None when left open."""
-        if self.at(")"):
-            return None
-        kind, name, line = self.peek()
-        if kind != "name":
-            raise SpefError(f"{self.where(line)}: connection '{name}' of {instance.name}.{pin} is not read; "
-                            "only a net or a bus bit is")
-        self.take()
-        if self.at("["):
-            self.take()
-            bit = self.take("number")[1]
-            self.take("symbol", "]")
-            if shapes.get(name) is None or int(bit) not in shapes[name]:
-                raise SpefError(f"{self.where(line)}: {name}[{bit}] is not a declared bus bit")
-            return f"{name}[{bit}]"
-        if name not in shapes:
-            raise SpefError(f"{self.where(line)}: net {name} is not declared")
-        if shapes[name] is not None:
-            raise SpefError(f"{self.where(line)}: whole bus {name} on a pin is not read")
+def _net(module, instance, pin):
+    """The net bit on a pin, None when the pin is left open."""
+    parts = instance.pins[pin]
+    if not parts:
+        return None
+    kind, name, span, line = parts[0]
+    where = f"{module.path}:{line}"
+    if len(parts) > 1 or (span is not None and span[0] != span[1]):
+        raise SpefError(f"{where}: connection of {instance.name}.{pin} is wider than one bit")
+    if kind == "constant":
+        raise SpefError(f"{where}: connection '{name}' of {instance.name}.{pin} is not read")
+    if name not in module.ranges:
+        raise SpefError(f"{where}: net {name} is not declared")
+    if span is None:
+        if module.ranges[name] is not None:
+            raise SpefError(f"{where}: whole bus {name} on a pin is not read")
         return name
-
-    def instance(self, module, shapes):
-        _, cell, line = self.take("name")
-        if self.at("#"):
-            raise SpefError(f"{self.where(line)}: parameters of {cell} are not read")
-        _, name, _ = self.take("name")
-        if self.at("["):
-            raise SpefError(f"{self.where(line)}: instance array {name} is not read")
-        if name in module.instances:
-            raise SpefError(f"{self.where(line)}: instance {name} twice (first at line {module.instances[name].line})")
-        instance = Instance(cell, name, line)
-        self.take("symbol", "(")
-        while not self.at(")"):
-            if instance.pins:
-                self.take("symbol", ",")
-            token = self.peek()
-            if token[1] != ".":
-                raise SpefError(f"{self.where(token[2])}: positional connection of {name} is not read")
-            self.take()
-            _, pin, pin_line = self.take("name")
-            if pin in instance.pins:
-                raise SpefError(f"{self.where(pin_line)}: pin {pin} of {name} twice")
-            self.take("symbol", "(")
-            instance.pins[pin] = self.connection(instance, pin, shapes)
-            self.take("symbol", ")")
-        self.take("symbol", ")")
-        self.take("symbol", ";")
-        module.instances[name] = instance
-
-    def module(self):
-        _, _, line = self.take("keyword", "module")
-        module = Module(self.take("name")[1], self.path, line)
-        header = []
-        if self.at("("):
-            self.take()
-            if self.peek()[0] == "keyword":
-                raise SpefError(f"{self.where(self.peek()[2])}: ANSI port declarations are not read")
-            if not self.at(")"):
-                header = self.names()
-            self.take("symbol", ")")
-        self.take("symbol", ";")
-
-        shapes, directions = {}, {}
-        while not self.at("endmodule"):
-            kind, text, token_line = self.peek()
-            if kind == "keyword" and (text in ("input", "output", "inout") or text in NET_KINDS):
-                self.declaration(module, shapes, directions)
-            elif kind == "name":
-                self.instance(module, shapes)
-            else:
-                raise SpefError(f"{self.where(token_line)}: '{text}' is not read; only declarations "
-                                "and named-connection instances are")
-        self.take()
-
-        for name in header:
-            if name not in directions:
-                raise SpefError(f"{self.where(line)}: port {name} of {module.name} has no direction")
-            bits = shapes[name]
-            module.ports += [name] if bits is None else [f"{name}[{bit}]" for bit in bits]
-        for name, bits in shapes.items():
-            module.nets.update([name] if bits is None else [f"{name}[{bit}]" for bit in bits])
-        return module
-
-    def read(self, top):
-        modules = {}
-        while self.index < len(self.tokens):
-            module = self.module()
-            if module.name in modules:
-                raise SpefError(f"{self.where(module.line)}: module {module.name} twice")
-            modules[module.name] = module
-        if top not in modules:
-            raise SpefError(f"{self.path}: no module {top} (modules: {', '.join(modules) or 'none'})")
-        for instance in modules[top].instances.values():
-            if instance.cell in modules:
-                raise SpefError(f"{self.where(instance.line)}: {instance.name} is a {instance.cell} module; "
-                                "hierarchical netlists are not read")
-        return modules[top]
+    bit = f"{name}[{span[0]}]"
+    if module.ranges[name] is None or bit not in module.bits(name):
+        raise SpefError(f"{where}: {bit} is not a declared bus bit")
+    return bit
 
 
 def read_verilog(path, top):
-    return _VerilogReader(path, _read(path, "Verilog")).read(top)
+    """The top module of a flat netlist with one net bit or none on each pin."""
+    try:
+        modules = parse_netlist(_read(path, "Verilog"), path)
+    except ErcError as error:
+        raise SpefError(str(error)) from None
+    if top not in modules:
+        raise SpefError(f"{path}: no module {top} (modules: {', '.join(modules)})")
+
+    module = modules[top]
+    if module.assigns:
+        raise SpefError(f"{path}:{module.assigns[0][0]}: 'assign' is not read")
+    for instance in module.instances:
+        if instance.cell in modules:
+            raise SpefError(f"{path}:{instance.line}: {instance.name} is a {instance.cell} module; "
+                            "hierarchical netlists are not read")
+        for pin in instance.pins:
+            _net(module, instance, pin)
+    return module
 
 
 # ==============================================================================
@@ -712,12 +522,17 @@ class _Builder:
 
     def __init__(self, spef, module, cells, supplies):
         self.spef, self.module, self.cells, self.supplies = spef, module, cells, supplies
+        self.ports = [bit for port in module.ports for bit in module.bits(port)]
+        self.nets = {bit for name in module.ranges for bit in module.bits(name)}
+        self.instances = {instance.name: instance for instance in module.instances}
+        self.pins = {instance.name: {pin: _net(module, instance, pin) for pin in instance.pins}
+                     for instance in module.instances}
         self.nodes = _Nodes()
         self.net_pins = {}
-        for instance in module.instances.values():
-            for pin, net in instance.pins.items():
+        for instance, pins in self.pins.items():
+            for pin, net in pins.items():
                 if net is not None:
-                    self.net_pins.setdefault(net, []).append((instance.name, pin))
+                    self.net_pins.setdefault(net, []).append((instance, pin))
         self.couplings = {}
         self.foreign = []
         self.owned = {}
@@ -730,22 +545,22 @@ class _Builder:
         name, suffix = node
         verilog = self.module.path
         if suffix is None:
-            if name in self.module.nets:
+            if name in self.nets:
                 return ("net", name), name
             raise SpefError(f"{self.where(line)}: {name} is no net or port of {verilog}")
-        instance = self.module.instances.get(name)
-        internal = suffix.isdigit() and name in self.module.nets
-        if instance is not None and suffix in instance.pins:
+        pins = self.pins.get(name)
+        internal = suffix.isdigit() and name in self.nets
+        if pins is not None and suffix in pins:
             if internal:
                 raise SpefError(f"{self.where(line)}: {name}:{suffix} is both a pin and a node of net {name}")
-            net = instance.pins[suffix]
+            net = pins[suffix]
             if net is None:
                 raise SpefError(f"{self.where(line)}: pin {name}:{suffix} is left open in {verilog}")
             key = ("pin", name, suffix) if net in self.spef.nets else ("net", net)
             return key, net
         if internal:
             return ("internal", name, suffix), name
-        if instance is not None:
+        if pins is not None:
             raise SpefError(f"{self.where(line)}: instance {name} has no pin {suffix} connected in {verilog}")
         raise SpefError(f"{self.where(line)}: {name}:{suffix} is on no instance or net of {verilog}")
 
@@ -759,12 +574,12 @@ class _Builder:
         """The port and pin nodes of a D_NET, checked against the Verilog."""
         keys = []
         for port, line in dnet.ports:
-            if port not in self.module.ports:
+            if port not in self.ports:
                 raise SpefError(f"{self.where(line)}: {port} is no port of {self.module.path}")
             if port != dnet.name:
                 raise SpefError(f"{self.where(line)}: port {port} is not on net {dnet.name}")
             keys.append(("net", port))
-        if dnet.name in self.module.ports and not dnet.ports:
+        if dnet.name in self.ports and not dnet.ports:
             raise SpefError(f"{self.where(dnet.line)}: port {dnet.name} is not in the *CONN of its *D_NET")
 
         listed = set()
@@ -773,14 +588,14 @@ class _Builder:
             if (instance, pin) in listed:
                 raise SpefError(f"{self.where(line)}: pin {instance}:{pin} twice")
             listed.add((instance, pin))
-            verilog_cell = self.module.instances[instance].cell
+            verilog_cell = self.instances[instance].cell
             if cell is not None and cell != verilog_cell:
                 raise SpefError(f"{self.where(line)}: {instance} is a {cell} here but a {verilog_cell} "
                                 f"in {self.module.path}")
             keys.append(key)
         for instance, pin in self.net_pins.get(dnet.name, []):
             if (instance, pin) not in listed:
-                line = self.module.instances[instance].line
+                line = self.instances[instance].line
                 raise SpefError(f"{self.where(dnet.line)}: pin {instance}:{pin} of net {dnet.name} "
                                 f"({self.module.path}:{line}) is not in the *CONN")
         return keys
@@ -801,7 +616,7 @@ class _Builder:
         return False
 
     def dnet(self, dnet, block):
-        if dnet.name not in self.module.nets:
+        if dnet.name not in self.nets:
             raise SpefError(f"{self.where(dnet.line)}: net {dnet.name} is not in {self.module.path}")
         lines = [f"* D_NET {dnet.name}"]
         joins = _Joins()
@@ -871,23 +686,24 @@ class _Builder:
 
     def instance(self, instance, block):
         ports = self.cells.get(instance.cell)
+        pins = self.pins[instance.name]
         if ports is None:
-            signals = [pin for pin, net in instance.pins.items() if net is not None and pin not in self.supplies]
+            signals = [pin for pin, net in pins.items() if net is not None and pin not in self.supplies]
             if signals:
                 raise SpefError(f"{self.module.path}:{instance.line}: cell {instance.cell} of {instance.name} has "
                                 f"no subcircuit, and pin {signals[0]} carries a signal")
             block.left_out[instance.cell] = block.left_out.get(instance.cell, 0) + 1
             return
-        for pin in instance.pins:
+        for pin in pins:
             if pin not in ports:
                 raise SpefError(f"{self.module.path}:{instance.line}: {instance.cell} has no port {pin} "
                                 f"(its subcircuit has {' '.join(ports)})")
         nodes = []
         for port in ports:
-            net = instance.pins.get(port)
+            net = pins.get(port)
             if net is not None:
                 key = ("pin", instance.name, port) if net in self.spef.nets else ("net", net)
-            elif port in self.supplies and port not in instance.pins:
+            elif port in self.supplies and port not in pins:
                 key = ("net", self.supplies[port])
             else:
                 key = ("pin", instance.name, port)
@@ -898,21 +714,21 @@ class _Builder:
 
     def build(self, ports):
         module = self.module
-        globals_ = [node for node in dict.fromkeys(self.supplies.values()) if node not in module.ports]
-        order = list(ports) if ports is not None else module.ports + globals_
-        if sorted(order) != sorted(module.ports + globals_):
+        globals_ = [node for node in dict.fromkeys(self.supplies.values()) if node not in self.ports]
+        order = list(ports) if ports is not None else self.ports + globals_
+        if sorted(order) != sorted(self.ports + globals_):
             raise SpefError(f"port order '{' '.join(order)}' must hold exactly "
-                            f"{' '.join(module.ports + globals_)}")
+                            f"{' '.join(self.ports + globals_)}")
         if self.spef.design is not None and self.spef.design != module.name:
             raise SpefError(f"{self.spef.path}: *DESIGN is {self.spef.design}, not {module.name}")
         for port in self.spef.ports:
-            if port not in module.ports:
+            if port not in self.ports:
                 raise SpefError(f"{self.where(self.spef.ports[port])}: {port} is no port of {module.path}")
 
         block = Block(module.name, [self.nodes(("net", port)) for port in order], [])
         for dnet in self.spef.nets.values():
             self.dnet(dnet, block)
-        used = set(self.net_pins) | set(module.ports)
+        used = set(self.net_pins) | set(self.ports)
         for key, net, line in self.foreign:
             if net in self.spef.nets:
                 reached = key in self.owned[net]
@@ -925,7 +741,7 @@ class _Builder:
 
         block.lines.append("* instances")
         names = {}
-        for instance in module.instances.values():
+        for instance in module.instances:
             element = f"X{_spice(instance.name)}".lower()
             if names.setdefault(element, instance.name) != instance.name:
                 raise SpefError(f"{module.path}:{instance.line}: instances {names[element]} and "

@@ -129,6 +129,7 @@ REFUSED = {
     "reg":        ("  reg r;\n",                                 ":4: 'reg' is outside the structural subset"),
     "comment":    ("  /* open\n",                                ":4: cannot read '/* open'"),
     "unlisted":   ("  inout Z;\n",                               ":4: Z is declared inout but is not in the port list"),
+    "escaped":    ("  wire [1:0] y;\n  wire \\y[1] ;\n",         ":1: y[1] of module m is both a net and a bus bit"),
 }
 
 

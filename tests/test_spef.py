@@ -271,17 +271,18 @@ def test_missing_verilog(tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     (VERILOG.read_text(),     "",                      ": empty Verilog file"),
-    ("endmodule\n",           "",                      ":13: file ends inside a module"),
+    ("endmodule\n",           "",                      ":13: module rcblock has no endmodule"),
     (" wire n1;",             " wire n1;\n `timescale 1ns/1ps", ":8: cannot read '`timescale"),
     (" lustick_tap TAP_0 ();", " assign Y = n1;",      ":13: 'assign' is not read"),
-    (".A(A[0]),\n    .Y(n1)", "A[0], n1",              ":9: positional connection of u1 is not read"),
+    (".A(A[0]),\n    .Y(n1)", "A[0], n1",              ":9: named connections (.PIN(net)) expected on u1"),
     (".A(A[0])",              ".A(1'b0)",              ":9: connection '1'b0' of u1.A is not read"),
-    (".A(A[0])",              ".A({A[1], A[0]})",      ":9: connection '{' of u1.A is not read"),
+    (".A(A[0])",              ".A({A[1], A[0]})",      ":9: connection of u1.A is wider than one bit"),
+    (".A(A[0])",              ".A(A[1:0])",            ":9: connection of u1.A is wider than one bit"),
     (".A(A[0])",              ".A(A)",                 ":9: whole bus A on a pin is not read"),
     (".A(A[0])",              ".A(A[2])",              ":9: A[2] is not a declared bus bit"),
     (".Y(n1));\n lustick_case_rbuf", ".Y(n2));\n lustick_case_rbuf", ":10: net n2 is not declared"),
-    (".Y(n1));\n lustick_case_rbuf", ".Y(n1), .Y(n1));\n lustick_case_rbuf", ":10: pin Y of u1 twice"),
-    (" output Y;",            " wire Y;",              ":2: port Y of rcblock has no direction"),
+    (".Y(n1));\n lustick_case_rbuf", ".Y(n1), .Y(n1));\n lustick_case_rbuf", ":10: u1.Y is connected twice"),
+    (" output Y;",            " wire Y;",              ":2: port Y of module rcblock has no direction"),
 ])
 def test_verilog_refused(tmp_path, old, new, words):
     path = variant(tmp_path, old, new, source=VERILOG, name="block.v")
