@@ -12,6 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .erc import ErcError, parse_netlist
 from .files import write_text
 
 STAGE_CELL  = "lustick_dycml_buf_1"
@@ -150,19 +151,20 @@ def least_periods(checks, period):
 
 def find(netlist, spef, sdc, libs, top, stages, folder):
     """Each corner's least period, checked at that period and one step below it."""
-    def checks_at(period, name):
-        tcl = script(netlist, spef, sdc, libs, top, stages, period)
-        return read_report(run_sta(tcl, Path(folder) / name), list(libs), stages)
+    def checks_at(period, name, corners):
+        tcl = script(netlist, spef, sdc, corners, top, stages, period)
+        return read_report(run_sta(tcl, Path(folder) / name), list(corners), stages)
 
-    least = least_periods(checks_at(START_NS, "start"), START_NS)
+    least = least_periods(checks_at(START_NS, "start", libs), START_NS)
     results = {}
     for corner, (period, stage) in least.items():
-        at = checks_at(period, f"{corner}_at")
-        below = checks_at(period - RESOLUTION, f"{corner}_below")
-        passing = [check for check in at.values() if check.corner == corner]
+        alone = {corner: libs[corner]}
+        at = checks_at(period, f"{corner}_at", alone)
+        below = checks_at(period - RESOLUTION, f"{corner}_below", alone)
+        passing = list(at.values())
         if any(check.slack < 0 for check in passing):
             raise PeriodError(f"{corner}: a stage fails at the least period {period:.3f} ns")
-        if all(check.slack >= 0 for check in below.values() if check.corner == corner):
+        if all(check.slack >= 0 for check in below.values()):
             raise PeriodError(f"{corner}: every stage still passes at {period - RESOLUTION:.3f} ns")
         limiting = at[(corner, stage)]
         results[corner] = {
@@ -181,7 +183,12 @@ def stages_of(netlist, cell=STAGE_CELL):
         text = Path(netlist).read_text(encoding="utf-8")
     except OSError as error:
         raise PeriodError(f"{netlist}: {error.strerror}") from None
-    stages = re.findall(rf"^\s*{cell}\s+(\S+)\s*\(", text, re.MULTILINE)
+    try:
+        modules = parse_netlist(text, netlist)
+    except ErcError as error:
+        raise PeriodError(str(error)) from None
+    stages = [instance.name for module in modules.values() for instance in module.instances
+              if instance.cell == cell]
     if not stages:
         raise PeriodError(f"{netlist}: no instance of {cell}")
     return stages
