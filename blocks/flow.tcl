@@ -59,7 +59,7 @@ foreach row [$db_block getRows] {
   lappend row_ys [lindex [$row getOrigin] 1]
 }
 set outer [list [tcl::mathfunc::min {*}$row_ys] [tcl::mathfunc::max {*}$row_ys]]
-set widest [expr {37 * 480}]
+set widest [expr {37 * [[[lindex [$db_block getRows] 0] getSite] getWidth]}]
 foreach inst [$db_block getInsts] {
   set y [lindex [$inst getOrigin] 1]
   if {[[$inst getMaster] getWidth] > $widest && [lsearch $outer $y] >= 0} {
