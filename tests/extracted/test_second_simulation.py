@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from lustick import measure
-from lustick.charlib import benches, cells, ngspice
+from lustick.charlib import benches, cells, libparse, ngspice
 
 ROOT    = Path(__file__).resolve().parents[2]
 BUF     = "lustick_dycml_buf_1"
@@ -360,3 +360,74 @@ def test_delays_hold_at_a_1ps_step(record):
         print(f"  {name}: {benches.STEP * PS:g} ps step {step_10:.3f} ps, 1 ps step {step_1:.3f} ps, "
               f"moved {moves[name]:+.3f} ps")
     assert all(abs(move) <= STEP_MOVE_PS for move in moves.values()), moves
+
+
+# ==============================================================================
+# charlib's CLKO deck at a 1 ps step, at its lightest load
+# ==============================================================================
+
+LIBERTY      = ROOT / "lib" / f"lustick_{TYPICAL}.lib"
+RESIMULATE_REL = 0.05     # the Liberty re-simulates within 5% or 2 ps
+RESIMULATE_PS  = 2.0
+COMPLETION_FIGURES = (("d_rise", "cell_rise"), ("s_rise", "rise_transition"),
+                      ("d_fall", "cell_fall"), ("s_fall", "fall_transition"))
+
+
+def echoed_states(log, states):
+    """The 'point I J state K NAME VALUE ...' lines of a one-point completion run, by state."""
+    found = {}
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if words[:1] != ["point"]:
+            continue
+        assert words[3] == "state", line
+        found[int(words[4])] = ((int(words[1]), int(words[2])),
+                                {words[k]: float(words[k + 1]) for k in range(5, len(words) - 1, 2)})
+    assert sorted(found) == list(range(states)), f"{log}: states {sorted(found)}"
+    return found
+
+
+def liberty_completion():
+    """The committed Liberty's CLK to CLKO timing group and its table's two axes."""
+    library = libparse.read(LIBERTY)
+    timing = library.child("cell", BUF).child("pin", cells.load(BUF, ROOT).completion).child("timing")
+    template = library.child("lu_table_template", timing.child("cell_rise").names[0])
+    axes = [[float(word) for word in template.attributes[name][0].split(",")] for name in ("index_1", "index_2")]
+    return timing, axes
+
+
+@pytest.mark.parametrize("slew_index", [0, 2], ids=["slew10ps", "slew60ps"])
+def test_completion_at_its_lightest_load_holds_at_a_1ps_step(slew_index):
+    load_index = 0
+    cell = cells.load(BUF, ROOT)
+    deck = benches.completion_deck(cell, CORNER.vdd)
+    deck = only_line(deck, "let i = 0", f"let i = {slew_index}")
+    deck = only_line(deck, "while i < length(slews)", f"while i < {slew_index + 1}")
+    deck = only_line(deck, "let j = 0", f"let j = {load_index}")
+    deck = only_line(deck, "while j < length(loads)", f"while j < {load_index + 1}")
+    lines = deck.splitlines()
+    tran = [k for k, line in enumerate(lines) if line.lstrip().startswith("tran ")]
+    assert len(tran) == len(cell.outputs)
+    for k in tran:
+        lines[k] = lines[k][:len(lines[k]) - len(lines[k].lstrip())] + "tran 1e-12 $&stop 0 1e-12"
+    folder = run("\n".join(lines) + "\n", f"completion_1ps_{slew_index}", expect=("d_rise", "s_rise")).folder
+    states = echoed_states(folder / "run.log", len(cell.outputs))
+    assert all(where == (slew_index, load_index) for where, _ in states.values())
+
+    timing, (slews_ns, loads_pf) = liberty_completion()
+    slew_ns = benches.SLEWS_NS[slew_index]
+    assert slews_ns[slew_index] == pytest.approx(slew_ns)
+    assert loads_pf[load_index] * 1e3 == pytest.approx(benches.LEAST_LOAD_FF)
+
+    print(f"\nCLK to CLKO at slew {slew_ns * 1e3:g} ps, load {benches.LEAST_LOAD_FF:g} fF, {TYPICAL}")
+    misses = {}
+    for name, table_name in COMPLETION_FIGURES:
+        # charlib writes the slower of the discharging states, as here
+        simulated = max(values[name] for _, values in states.values()) * PS
+        written = libparse.table(timing.child(table_name))[slew_index][load_index] * 1e3
+        allowed = max(RESIMULATE_REL * simulated, RESIMULATE_PS)
+        print(f"  {table_name:16s} Liberty {written:8.3f} ps  1 ps step {simulated:8.3f} ps  "
+              f"error {written - simulated:+.3f} ps of {allowed:.3f} ps")
+        if abs(written - simulated) > allowed:
+            misses[table_name] = round(written - simulated, 3)
+    assert not misses, misses
