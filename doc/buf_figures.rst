@@ -1,4 +1,4 @@
-.. Written by doc/figures.py from the signoff run of issue 12 and from the Liberty of lustick/charlib in the same make test run.
+.. Written by doc/figures.py from the signoff run of issue 28 and from the Liberty of lustick/charlib in the same make test run.
 
 .. begin ports
 
@@ -256,7 +256,7 @@
 
 .. begin area
 
-.. list-table:: Size of the buffer from the signoff run of issue 12, beside the kit latch
+.. list-table:: Size of the buffer from the signoff run of issue 28, beside the kit latch
    :header-rows: 1
 
    * - Cell
@@ -280,7 +280,7 @@
 
 .. begin rows
 
-.. list-table:: Specification rows at each corner, from the signoff run of issue 12, missed values in bold
+.. list-table:: Specification rows at each corner, from the signoff run of issue 28, missed values in bold
    :header-rows: 1
    :widths: 12 24 12 9 9 9 9 16
 
@@ -393,7 +393,7 @@
 
 .. begin checks
 
-.. list-table:: Checks of the signoff run of issue 12, verdict OPEN
+.. list-table:: Checks of the signoff run of issue 28, verdict OPEN
    :header-rows: 1
 
    * - Check
@@ -401,7 +401,7 @@
    * - ``lock``
      - pass
    * - ``drc``
-     - pass
+     - open
    * - ``abutment``
      - pass
    * - ``lvs``
@@ -413,7 +413,7 @@
    * - ``original``
      - pass
    * - ``routed``
-     - open
+     - pass
    * - ``logic``
      - pass
    * - ``liberty``
@@ -445,57 +445,57 @@
      - slow_0p90V_125C
    * - CLK rise to Y fall
      - CLK slew 60 ps, load 8.6 fF
-     - 60.9
-     - 111.0
-     - 116.9
-     - 217.2
+     - 60.5
+     - 110.8
+     - 116.7
+     - 217.4
    * - CLK rise to Y_N fall
      - CLK slew 60 ps, load 8.6 fF
-     - 66.0
-     - 120.5
-     - 127.1
-     - 237.8
+     - 65.5
+     - 120.3
+     - 126.9
+     - 238.0
    * - CLK fall to Y rise
      - CLK slew 60 ps, load 8.6 fF
-     - 166.3
-     - 218.5
-     - 210.6
-     - 291.9
+     - 166.5
+     - 218.9
+     - 211.1
+     - 292.5
    * - CLK fall to Y_N rise
      - CLK slew 60 ps, load 8.6 fF
-     - 171.5
-     - 226.8
-     - 218.6
-     - 303.6
+     - 171.8
+     - 227.2
+     - 219.0
+     - 304.2
    * - CLK rise to CLKO rise
      - CLK slew 60 ps, load 60.5 fF
-     - 305.3
-     - 511.0
-     - 505.5
-     - 902.1
+     - 303.6
+     - 510.1
+     - 504.6
+     - 901.7
    * - CLK fall to CLKO fall
      - CLK slew 60 ps, load 60.5 fF
-     - 176.2
-     - 243.5
-     - 233.1
-     - 339.7
+     - 176.1
+     - 243.8
+     - 233.5
+     - 340.3
    * - CLK min_pulse_width_high
      - 
-     - 383.3
-     - 661.7
-     - 680.1
-     - 1274.1
+     - 382.1
+     - 660.9
+     - 679.2
+     - 1273.5
    * - A setup, fall to CLK rise
      - CLK slew 60 ps
-     - -53.1
+     - -50.0
      - -84.4
      - -93.8
      - -131.2
    * - A_N setup, fall to CLK rise
      - CLK slew 60 ps
-     - -53.1
+     - -50.0
      - -84.4
-     - -93.8
+     - -90.6
      - -134.4
    * - A hold, CLK fall to rise
      - CLK slew 60 ps
@@ -544,10 +544,10 @@
      - 407
      - 1653
    * - Energy of one cycle (fJ)
-     - 72.5
-     - 59.1
-     - 50.2
-     - 40.3
+     - 73.2
+     - 59.4
+     - 50.5
+     - 40.5
 
 .. end power
 
@@ -556,6 +556,6 @@
 .. figure:: buf_evaluation.png
    :alt: lustick_dycml_buf_1 evaluation at typ_1p20V_25C
 
-   One evaluation of A = 0 and the precharge after it, bench buf at typ_1p20V_25C in the signoff run of issue 12, written by doc/figures.py. The dotted line is 0.7 x VDD.
+   One evaluation of A = 0 and the precharge after it, bench buf at typ_1p20V_25C in the signoff run of issue 28, written by doc/figures.py. The dotted line is 0.7 x VDD.
 
 .. end plot

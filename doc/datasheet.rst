@@ -99,14 +99,15 @@ reason.
   slow_1p08V_125C), and at the three slower corners the last stage's ``CLKO`` rises after its clock has fallen.
 * ``buf_kit`` is a stretch row. The buffer's delay is more than twice that of ``sg13g2_inv_1`` at the same load.
 
-The core is to be resized in issue 20 and redrawn in issue 21. The checks of the same run are listed below.
+The checks of the same run are listed below.
 
 .. include:: buf_figures.rst
    :start-after: .. begin checks
    :end-before: .. end checks
 
-``routed`` is open because no placed and routed block exists yet, and ``spec`` is open for the rows above and for
-those of the cells not built yet. The drc check does not run the antenna rules. The arcs check compares the delay,
+``drc`` is open because signoff lays each fill cell between two buffers with taps at the row's ends only, and the
+buffers' far ends lie more than 20 um from a tie (LU.a, LU.b). ``spec`` is open for the rows above and for those of
+the cells not built yet. The drc check does not run the antenna rules. The arcs check compares the delay,
 slew, energy, capacitance and leakage entries of the Liberty with ngspice, but does not simulate min_pulse_width,
 setup or hold.
 

@@ -155,7 +155,7 @@ that now cover them.
 ===============================================
 
 Findings H1 and H2 of the first review and H6 to H10 of the review of the changed plan concern the buffer that issue
-11 rebuilds and issue 12 characterises. Figures are from the signoff run of issue 11 and from ``signoff sim`` on the same extracted cell, with
+11 rebuilds and issue 12 characterises, and H27 its characterisation step. Figures are from the signoff run of issue 11 and from ``signoff sim`` on the same extracted cell, with
 every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). The findings are listed below.
 
 .. list-table::
@@ -185,8 +185,8 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
    * - H7
      - Setup slack cannot bound a self-timed chain's period, because each stage's capture clock is its driver's ``CLKO``.
      - high
-     - CLK to ``CLKO`` is a combinational positive-unate arc, and the CLK pin's ``min_pulse_width_high`` is t_c of a stage whose outputs carry their ``max_capacitance`` and whose CLK comes from a ``CLKO`` like its own (383, 662, 680 and 1274 ps at the four corners in the characterisation of issue 12).
-     - ``lustick/period.py`` (``make sta``) times the routed ``blocks/chain`` with its SPEF at every corner. OpenSTA carries the clock through each ``CLKO`` and reports the pulse-width check at every CLK pin, cutting each stage's CLK to ``CLKO`` arc in turn because it checks pulse width only where a clock tree ends. The least periods are 1.449, 2.632, 2.737 and 5.290 ns, each set by the last stage. ``benches/chain.sp`` is right at each of them (``chain_sta`` passes at every corner), and ``make agreement`` compares them with the bench's own least periods (see H26). ``tests/test_models.py`` holds the width above the table's unloaded CLK to ``CLKO`` delay.
+     - CLK to ``CLKO`` is a combinational positive-unate arc, and the CLK pin's ``min_pulse_width_high`` is t_c of a stage whose outputs carry their ``max_capacitance`` and whose CLK comes from a ``CLKO`` like its own (382, 661, 679 and 1274 ps at the four corners in the characterisation of issue 28).
+     - ``lustick/period.py`` (``make sta``) times the routed ``blocks/chain`` with its SPEF at every corner. OpenSTA carries the clock through each ``CLKO`` and reports the pulse-width check at every CLK pin, cutting each stage's CLK to ``CLKO`` arc in turn because it checks pulse width only where a clock tree ends. In the make test run of issue 28 the least periods are 1.439, 2.623, 2.728 and 5.284 ns, each set by the last stage. ``benches/chain.sp`` is right at each of them (``chain_sta`` passes at every corner), and ``make agreement`` compares them with the bench's own least periods (see H26). ``tests/test_models.py`` holds the width above the table's unloaded CLK to ``CLKO`` delay.
    * - H8
      - Inputs return high while the next stage still evaluates.
      - high
@@ -202,6 +202,11 @@ every output at its ``max_capacitance`` (Y and Y_N 8.6 fF, ``CLKO`` 60.5 fF). Th
      - medium
      - The area is reported beside ``sg13g2_dlhq_1`` and no bar is set.
      - 108.1 um2, 3.5 times the latch. The first drawing of the completion stage is a router-limited arrangement, and a denser one is open work.
+   * - H27
+     - CLK to ``CLKO`` transitions at 1 fF, taken at a 10 ps step, were up to 3.4 ps too long.
+     - medium
+     - Every charlib deck runs at a 1 ps step.
+     - ``test_completion_at_its_lightest_load_holds_at_a_1ps_step`` holds the typical Liberty there to 5% or 2 ps.
 
 
 5. Findings of the second review of the landed cells
@@ -246,7 +251,7 @@ below. H11 to H13 wait for the core study and the redrawn buffer (issues 20 and 
 ===============================
 
 Findings H20, H22, H25 and H26 concern the routed block that issue 19 builds. Figures are from the make test run of
-issue 19 on ``blocks/chain``, four buffers on six rows of 168 sites. The findings are listed below.
+issue 19 on ``blocks/chain``, the periods from that of issue 28, four buffers on six rows of 168 sites. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +266,7 @@ issue 19 on ``blocks/chain``, four buffers on six rows of 168 sites. The finding
      - A pulse-width gate at the 500 MHz period fails ``make test`` at the slow corners, while a period recomputed from a planted Liberty file only grows and never fails.
      - medium
      - The gate holds the bench at the period found from the Liberty files as built, the planted copy is checked at its own period, and the 500 MHz row stays listed where it misses.
-     - ``chain_500`` is 1 at typ_1p20V_25C and 0 at the other corners, listed as ``lustick:spec:chain_500``. ``tests/extracted/test_block.py`` plants a ``CLKO`` 50% later in a copy of the typical file: the STA period moves from 1.449 to 2.163 ns, the bench stays right down to 1.352 ns, and ``lustick.chain agree`` fails with 37.5%.
+     - ``chain_500`` is 1 at typ_1p20V_25C and 0 at the other corners, listed as ``lustick:spec:chain_500``. ``tests/extracted/test_block.py`` plants a ``CLKO`` 50% later in a copy of the typical file: the STA period moves from 1.439 to 2.147 ns, the bench stays right down to 1.359 ns, and ``lustick.chain agree`` fails with 36.7%.
    * - H22
      - ``tapcell -distance 20`` cuts the outer rows into pieces too short for the 32.16 um buffer, and a one-site gap leaves NW.b.
      - high
@@ -276,4 +281,4 @@ issue 19 on ``blocks/chain``, four buffers on six rows of 168 sites. The finding
      - A pulse-width gate at the period it found cannot fail.
      - medium
      - The gate is the bench right at the STA period and the agreement of the two periods within 10%.
-     - ``make agreement``: the bench is right at every STA period. Its least periods are 1.358, 2.303, 2.288 and 4.133 ns, 6.3, 12.5, 16.4 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while a stage of the chain drives one stage and its wire. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.
+     - ``make agreement``: the bench is right at every STA period. Its least periods are 1.349, 2.295, 2.302 and 4.128 ns, 6.2, 12.5, 15.6 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while a stage of the chain drives one stage and its wire. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.

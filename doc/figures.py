@@ -25,7 +25,7 @@ from lustick import measure
 from lustick.charlib import libparse
 from lustick.loads import read_limits
 
-RUN         = "the signoff run of issue 12"
+RUN         = "the signoff run of issue 28"
 LIBERTY_RUN = "lustick/charlib in the same make test run"
 
 CELL      = "lustick_dycml_buf_1"

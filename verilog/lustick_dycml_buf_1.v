@@ -11,12 +11,12 @@ module lustick_dycml_buf_1 (A, A_N, CLK, CLKO, Y, Y_N);
   assign Y_N = (A_N | ~CLK);
 
   specify
-    (CLK => CLKO) = (0.2563, 0.1540);
-    (CLK => Y) = (0.1480, 0.0481);
-    (CLK => Y_N) = (0.1533, 0.0527);
-    $setup(negedge A, posedge CLK, -0.0531);
+    (CLK => CLKO) = (0.2543, 0.1538);
+    (CLK => Y) = (0.1482, 0.0477);
+    (CLK => Y_N) = (0.1534, 0.0523);
+    $setup(negedge A, posedge CLK, -0.0500);
     $hold(negedge CLK, posedge A, -0.0625);
-    $setup(negedge A_N, posedge CLK, -0.0531);
+    $setup(negedge A_N, posedge CLK, -0.0500);
     $hold(negedge CLK, posedge A_N, -0.0625);
   endspecify
 endmodule

@@ -28,7 +28,7 @@ DATA_SLEW_NS        = SLEWS_NS[-1]
 # ------------------------------------------------------------------------------
 # timing of one point, s
 # ------------------------------------------------------------------------------
-STEP                = 10e-12
+STEP                = 1e-12          # the fastest edge measured, CLKO at 1 fF, lasts about 14 ps
 START               = 50e-12
 HIGH_TIME           = 1.0e-9         # evaluation, as at 500 MHz
 PULSE_HIGH_TIME     = 2.0e-9         # long enough for a loaded CLKO at the slowest corner

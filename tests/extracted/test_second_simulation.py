@@ -354,10 +354,10 @@ def test_delays_hold_at_a_1ps_step(record):
     moves = {}
     print(f"\nCLK to Y at slew {slew_ns * 1e3:g} ps, load {load_ff:g} fF")
     for name, table_name in (("d_fall", "cell_fall"), ("d_rise", "cell_rise")):
-        step_10 = arc[table_name][slew_index][load_index] * 1e3
+        recorded = arc[table_name][slew_index][load_index] * 1e3
         step_1 = values[name] * PS
-        moves[name] = step_1 - step_10
-        print(f"  {name}: {benches.STEP * PS:g} ps step {step_10:.3f} ps, 1 ps step {step_1:.3f} ps, "
+        moves[name] = step_1 - recorded
+        print(f"  {name}: record at charlib's {benches.STEP * PS:g} ps step {recorded:.3f} ps, 1 ps step {step_1:.3f} ps, "
               f"moved {moves[name]:+.3f} ps")
     assert all(abs(move) <= STEP_MOVE_PS for move in moves.values()), moves
 
@@ -366,11 +366,27 @@ def test_delays_hold_at_a_1ps_step(record):
 # charlib's CLKO deck at a 1 ps step, at its lightest load
 # ==============================================================================
 
-LIBERTY      = ROOT / "lib" / f"lustick_{TYPICAL}.lib"
-RESIMULATE_REL = 0.05     # the Liberty re-simulates within 5% or 2 ps
-RESIMULATE_PS  = 2.0
+LIBERTY            = ROOT / "lib" / f"lustick_{TYPICAL}.lib"
+RESIMULATE_REL     = 0.05     # the Liberty re-simulates within 5% or 2 ps
+RESIMULATE_PS      = 2.0
 COMPLETION_FIGURES = (("d_rise", "cell_rise"), ("s_rise", "rise_transition"),
                       ("d_fall", "cell_fall"), ("s_fall", "fall_transition"))
+
+
+def resimulates(written_ps, simulated_ps):
+    """WRITTEN within 5% of SIMULATED or within 2 ps of it, whichever is the wider."""
+    return abs(written_ps - simulated_ps) <= max(RESIMULATE_REL * simulated_ps, RESIMULATE_PS)
+
+
+def test_resimulation_tolerance_is_the_wider_of_5pc_and_2ps():
+    # 2 ps binds below 40 ps, 5% above, in both senses of the error
+    for simulated in (13.90, 20.0):
+        assert resimulates(simulated + 1.99, simulated) and resimulates(simulated - 1.99, simulated)
+        assert not resimulates(simulated + 2.01, simulated) and not resimulates(simulated - 2.01, simulated)
+    assert resimulates(104.99, 100.0) and resimulates(95.01, 100.0)
+    assert not resimulates(105.01, 100.0) and not resimulates(94.99, 100.0)
+    # the rise_transition that the 10 ps step wrote at typ_1p20V_25C, 60 ps CLK slew
+    assert not resimulates(17.33, 13.90)
 
 
 def echoed_states(log, states):
@@ -428,6 +444,6 @@ def test_completion_at_its_lightest_load_holds_at_a_1ps_step(slew_index):
         allowed = max(RESIMULATE_REL * simulated, RESIMULATE_PS)
         print(f"  {table_name:16s} Liberty {written:8.3f} ps  1 ps step {simulated:8.3f} ps  "
               f"error {written - simulated:+.3f} ps of {allowed:.3f} ps")
-        if abs(written - simulated) > allowed:
+        if not resimulates(written, simulated):
             misses[table_name] = round(written - simulated, 3)
     assert not misses, misses

@@ -191,11 +191,12 @@ Liberty (`lib/lustick_CORNER.lib`) and Verilog (`verilog/NAME.v`), which signoff
 build. `make test` builds the same files under `build/` and leaves the committed ones alone. The steps are
 `python -m lustick.charlib characterise NAME -o build/charlib`, then `liberty` and `verilog` on what it wrote.
 
-`lustick/charlib` writes one ngspice deck an arc and a corner and runs them in a pool of one worker a core
-(`nproc`, or `LUSTICK_JOBS`), each ngspice on one thread in a run folder of its own under `build/charlib/NAME/`.
-Each delay deck loops over 5 CLK slews (10 to 240 ps) and 5 loads, from 1 fF to the output's `max_capacitance` in
-the cell's source, inside its control block, with a transient step of at most 10 ps. The outputs not swept carry
-1 fF. Data inputs sit at the DyCML levels, 0.4 x VDD and VDD - 0.1 V. The decks are listed below.
+`lustick/charlib` writes one ngspice deck an arc and a corner and runs them in a pool of one worker a core (`nproc`,
+or `LUSTICK_JOBS`), each ngspice on one thread in a run folder of its own under `build/charlib/NAME/`. Each delay
+deck loops over 5 CLK slews (10 to 240 ps) and 5 loads, from 1 fF to the output's `max_capacitance` in the cell's
+source, inside its control block, with a transient step of at most 1 ps, since `CLKO` at 1 fF rises from 50% to 90%
+in about 14 ps. The outputs not swept carry 1 fF. Data inputs sit at the DyCML levels, 0.4 x VDD and VDD - 0.1 V.
+The decks are listed below.
 
 | deck | gives |
 | --- | --- |
@@ -219,12 +220,13 @@ CLK comes from a `CLKO` like its own. `lustick_tap` and the fill cells are physi
 Liberty with their LEF area. The Verilog model's `specify` delays are the middle entries of the typical file's
 tables, and the file says so.
 
-`tests/test_charlib.py` tests the readers, the table builders, the Liberty reader and writers on hand-written
-inputs in `tests/cases/charlib/`, and `tests/test_models.py` holds the committed Liberty to the cell's source.
-`tests/extracted/test_second_simulation.py` compares the typical record's setup, hold, energy and leakage each at one point
-with a second simulation of its own (decks in `tests/cases/charlib_second/`), and reruns one point of the delay deck
-at a 1 ps step. signoff's arcs check simulates the delays, slews, capacitances, energies and leakage again, but not
-setup, hold or pulse width.
+`tests/test_charlib.py` tests the readers, the table builders, the Liberty reader and writers on hand-written inputs
+in `tests/cases/charlib/`, and `tests/test_models.py` holds the committed Liberty to the cell's source.
+`tests/extracted/test_second_simulation.py` compares the typical record's setup, hold, energy and leakage each at
+one point with a second simulation of its own (decks in `tests/cases/charlib_second/`), reruns one point of the
+delay deck at a 1 ps step, and reruns the `CLKO` deck at its 1 fF point at CLK slews of 10 and 60 ps, holding the
+committed typical Liberty's four tables there to 5% or 2 ps. signoff's arcs check simulates the delays, slews,
+capacitances, energies and leakage again, but not setup, hold or pulse width.
 
 ## 7. The routed block
 
@@ -287,20 +289,20 @@ fall, and the last stage's `CLKO` reaches 0.9 x VDD while its clock is high. The
 least period at which it is right: down to half the STA period when it is right there, up to twice it when it is
 not. It fails when the bench is wrong at the STA period or when the two periods differ by more than 10%, unless a
 row `brief:agreement:CORNER` in `signoff/pending` lists that corner's miss. A listed corner that agrees fails too,
-so that its row is removed. The figures of the make test run of issue 19 are below.
+so that its row is removed. The figures of the make test run of issue 28 are below.
 
 | corner | STA period, ns | bench's least period, ns | difference |
 | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.449 | 1.358 | -6.3% |
-| slow_1p08V_125C | 2.632 | 2.303 | -12.5% (listed) |
-| typ_1p00V_25C | 2.737 | 2.288 | -16.4% (listed) |
-| slow_0p90V_125C | 5.290 | 4.133 | -21.9% (listed) |
+| typ_1p20V_25C | 1.439 | 1.349 | -6.2% |
+| slow_1p08V_125C | 2.623 | 2.295 | -12.5% (listed) |
+| typ_1p00V_25C | 2.728 | 2.302 | -15.6% (listed) |
+| slow_0p90V_125C | 5.284 | 4.128 | -21.9% (listed) |
 
 Every stage is limited by the last one, whose pulse is the narrowest. The STA period is the longer at every corner,
 because the CLK pin's `min_pulse_width_high` is t_c with every output at its `max_capacitance`, while a stage of the
 chain drives one stage and its wire. `tests/extracted/test_block.py` compares the typical period with a hand
 estimate from the Liberty tables, and plants a `CLKO` 50% later on a copy of the typical Liberty file, which moves
-the STA period to 2.163 ns and makes the agreement fail.
+the STA period to 2.147 ns and makes the agreement fail.
 
 ## 8. Adding a cell
 
