@@ -326,6 +326,21 @@ def only_line(text, start, replacement):
     return "\n".join(lines) + "\n"
 
 
+def one_point_at_1ps(deck, slew_index, load_index, runs):
+    """DECK's grid narrowed to one point, with each of its RUNS tran lines at a 1 ps step."""
+    # A one-value compose makes a scalar that the loop cannot index, so the loops start and stop at the point.
+    deck = only_line(deck, "let i = 0", f"let i = {slew_index}")
+    deck = only_line(deck, "while i < length(slews)", f"while i < {slew_index + 1}")
+    deck = only_line(deck, "let j = 0", f"let j = {load_index}")
+    deck = only_line(deck, "while j < length(loads)", f"while j < {load_index + 1}")
+    lines = deck.splitlines()
+    trans = [k for k, line in enumerate(lines) if line.lstrip().startswith("tran ")]
+    assert len(trans) == runs, f"{len(trans)} tran lines, expected {runs}"
+    for k in trans:
+        lines[k] = lines[k][:len(lines[k]) - len(lines[k].lstrip())] + "tran 1e-12 $&stop 0 1e-12"
+    return "\n".join(lines) + "\n"
+
+
 def echoed_point(log):
     """Indices and values of the one 'point I J NAME VALUE ...' line of a delay run."""
     points = [line.split() for line in log.read_text().splitlines() if line.startswith("point ")]
@@ -339,14 +354,7 @@ def test_delays_hold_at_a_1ps_step(record):
     slew_ns = record["slews_ns"][slew_index]
     load_ff = record["loads_pf"]["Y"][load_index] * 1e3
     cell = cells.load(BUF, ROOT)
-    deck = benches.delay_deck(cell, "Y", CORNER.vdd)
-
-    # A one-value compose makes a scalar that the loop cannot index, so the loops start and stop at the point.
-    deck = only_line(deck, "let i = 0", f"let i = {slew_index}")
-    deck = only_line(deck, "while i < length(slews)", f"while i < {slew_index + 1}")
-    deck = only_line(deck, "let j = 0", f"let j = {load_index}")
-    deck = only_line(deck, "while j < length(loads)", f"while j < {load_index + 1}")
-    deck = only_line(deck, "tran ", "tran 1e-12 $&stop 0 1e-12")
+    deck = one_point_at_1ps(benches.delay_deck(cell, "Y", CORNER.vdd), slew_index, load_index, runs=1)
     where, values = echoed_point(run(deck, "delay_1ps", expect=("d_fall", "d_rise")).folder / "run.log")
     assert where == (slew_index, load_index)
 
@@ -373,9 +381,13 @@ COMPLETION_FIGURES = (("d_rise", "cell_rise"), ("s_rise", "rise_transition"),
                       ("d_fall", "cell_fall"), ("s_fall", "fall_transition"))
 
 
+def allowance_ps(simulated_ps):
+    """5% of SIMULATED or 2 ps, whichever is the wider."""
+    return max(RESIMULATE_REL * simulated_ps, RESIMULATE_PS)
+
+
 def resimulates(written_ps, simulated_ps):
-    """WRITTEN within 5% of SIMULATED or within 2 ps of it, whichever is the wider."""
-    return abs(written_ps - simulated_ps) <= max(RESIMULATE_REL * simulated_ps, RESIMULATE_PS)
+    return abs(written_ps - simulated_ps) <= allowance_ps(simulated_ps)
 
 
 def test_resimulation_tolerance_is_the_wider_of_5pc_and_2ps():
@@ -416,17 +428,8 @@ def liberty_completion():
 def test_completion_at_its_lightest_load_holds_at_a_1ps_step(slew_index):
     load_index = 0
     cell = cells.load(BUF, ROOT)
-    deck = benches.completion_deck(cell, CORNER.vdd)
-    deck = only_line(deck, "let i = 0", f"let i = {slew_index}")
-    deck = only_line(deck, "while i < length(slews)", f"while i < {slew_index + 1}")
-    deck = only_line(deck, "let j = 0", f"let j = {load_index}")
-    deck = only_line(deck, "while j < length(loads)", f"while j < {load_index + 1}")
-    lines = deck.splitlines()
-    tran = [k for k, line in enumerate(lines) if line.lstrip().startswith("tran ")]
-    assert len(tran) == len(cell.outputs)
-    for k in tran:
-        lines[k] = lines[k][:len(lines[k]) - len(lines[k].lstrip())] + "tran 1e-12 $&stop 0 1e-12"
-    folder = run("\n".join(lines) + "\n", f"completion_1ps_{slew_index}", expect=("d_rise", "s_rise")).folder
+    deck = one_point_at_1ps(benches.completion_deck(cell, CORNER.vdd), slew_index, load_index, runs=len(cell.outputs))
+    folder = run(deck, f"completion_1ps_{slew_index}", expect=("d_rise", "s_rise")).folder
     states = echoed_states(folder / "run.log", len(cell.outputs))
     assert all(where == (slew_index, load_index) for where, _ in states.values())
 
@@ -441,9 +444,8 @@ def test_completion_at_its_lightest_load_holds_at_a_1ps_step(slew_index):
         # charlib writes the slower of the discharging states, as here
         simulated = max(values[name] for _, values in states.values()) * PS
         written = libparse.table(timing.child(table_name))[slew_index][load_index] * 1e3
-        allowed = max(RESIMULATE_REL * simulated, RESIMULATE_PS)
         print(f"  {table_name:16s} Liberty {written:8.3f} ps  1 ps step {simulated:8.3f} ps  "
-              f"error {written - simulated:+.3f} ps of {allowed:.3f} ps")
+              f"error {written - simulated:+.3f} ps of {allowance_ps(simulated):.3f} ps")
         if not resimulates(written, simulated):
             misses[table_name] = round(written - simulated, 3)
     assert not misses, misses
