@@ -118,7 +118,8 @@ The Liberty of each corner is written by lustick/charlib from ngspice runs on th
 does not reach the usual 50% and 20% points at every corner, so delays are taken at 70% of VDD on input and output,
 and slews from 90% to 50% of VDD. The delays below are those of the discharging output in evaluation and of its
 precharge rise, at a ``CLK`` slew of 60 ps and at the largest load of each table, which is the output's
-max_capacitance. The ``CLK`` to ``CLKO`` tables hold ``Y`` and ``Y_N`` at 1 fF.
+max_capacitance. The ``CLK`` to ``CLKO`` tables hold ``Y`` and ``Y_N`` at 1 fF. In a chain, where ``Y`` and ``Y_N``
+carry the next stage and its wire, ``CLKO`` rises later than these tables give.
 
 .. include:: buf_figures.rst
    :start-after: .. begin timing

@@ -250,8 +250,9 @@ below. H11 to H13 wait for the core study and the redrawn buffer (issues 20 and 
 6. Findings on the routed block
 ===============================
 
-Findings H20, H22, H25 and H26 concern the routed block that issue 19 builds. Figures are from the make test run of
-issue 19 on ``blocks/chain``, the periods from that of issue 28, four buffers on six rows of 168 sites. The findings are listed below.
+Findings H20, H22, H25 and H26 concern the routed block that issue 19 builds, and H28 its period at heavier loads.
+Figures are from the make test run of issue 19 on ``blocks/chain``, the periods from that of issue 28, four buffers on
+six rows of 168 sites. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -281,4 +282,9 @@ issue 19 on ``blocks/chain``, the periods from that of issue 28, four buffers on
      - A pulse-width gate at the period it found cannot fail.
      - medium
      - The gate is the bench right at the STA period and the agreement of the two periods within 10%.
-     - ``make agreement``: the bench is right at every STA period. Its least periods are 1.349, 2.295, 2.302 and 4.128 ns, 6.2, 12.5, 15.6 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while a stage of the chain drives one stage and its wire. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.
+     - ``make agreement``: the bench is right at every STA period. Its least periods are 1.349, 2.295, 2.302 and 4.128 ns, 6.2, 12.5, 15.6 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while the last stage drives one buffer's pins. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.
+   * - H28
+     - With wire on each internal net and the last outputs at max_capacitance, the chain fails at the STA period.
+     - medium
+     - The README says the period holds at the block's own loads only.
+     - Not covered by a bench.

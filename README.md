@@ -298,9 +298,12 @@ so that its row is removed. The figures of the make test run of issue 28 are bel
 | typ_1p00V_25C | 2.728 | 2.302 | -15.6% (listed) |
 | slow_0p90V_125C | 5.284 | 4.128 | -21.9% (listed) |
 
-Every stage is limited by the last one, whose pulse is the narrowest. The STA period is the longer at every corner,
-because the CLK pin's `min_pulse_width_high` is t_c with every output at its `max_capacitance`, while a stage of the
-chain drives one stage and its wire. `tests/extracted/test_block.py` compares the typical period with a hand
+Every stage is limited by the last one, whose pulse is the narrowest. At the block's own loads the STA period is the
+longer at every corner, because the CLK pin's `min_pulse_width_high` is t_c with every output at its
+`max_capacitance`, while the last stage drives one buffer's pins. OpenSTA takes each stage's CLK to `CLKO` delay from
+tables with `Y` and `Y_N` at 1 fF, so in a chain, where `Y` drives the next stage and its wire, each `CLKO` rises
+later than it has. With 5 fF of wire on each internal net and the last stage's outputs at their `max_capacitance`,
+the chain fails at the STA period. `tests/extracted/test_block.py` compares the typical period with a hand
 estimate from the Liberty tables, and plants a `CLKO` 50% later on a copy of the typical Liberty file, which moves
 the STA period to 2.147 ns and makes the agreement fail.
 
