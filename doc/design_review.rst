@@ -284,7 +284,7 @@ six rows of 168 sites. The findings are listed below.
      - The gate is the bench right at the STA period and the agreement of the two periods within 10%.
      - ``make agreement``: the bench is right at every STA period. Its least periods are 1.349, 2.295, 2.302 and 4.128 ns, 6.2, 12.5, 15.6 and 21.9% below the STA periods, because ``min_pulse_width_high`` is t_c with every output at ``max_capacitance`` (Y 8.6 fF, ``CLKO`` 60.5 fF) while the last stage drives one buffer's pins. The three corners past 10% are listed as ``brief:agreement:CORNER``, and typ_1p20V_25C gates. ``tests/test_chain.py`` holds the search and the verdict to fake benches just inside and just past 10% on both sides.
    * - H28
-     - With wire on each internal net and the last outputs at max_capacitance, the chain fails at the STA period.
+     - With wire on each internal net and the last outputs at ``max_capacitance``, the chain fails at the STA period.
      - medium
      - The README says the period holds at the block's own loads only.
      - Not covered by a bench.
